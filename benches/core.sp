@@ -1,0 +1,69 @@
+disrev pump core: phases at the core pins, output held at -1.0 V
+
+.include ../spice/driver.spice
+.include ../spice/pumpcore.spice
+
+* one window on each side in every 150 ns, about 200 uA at -1.0 V
+.param period=150n guard=1.5n edge=0.3n
+.param tstart=300n tstep=450n tstop=750n
+
+vsup vdd 0 {vdd}
+
+* phases as the clock generator makes them, one guard apart, through the real drivers
+vgga gga_s 0 pulse(0 {vdd} 10n {edge} {edge} 21n {period})
+vpha pha_s 0 pulse(0 {vdd} {10n+guard} {edge} {edge} 18n {period})
+vgta gta_s 0 pulse(0 {vdd} {10n+2*guard} {edge} {edge} 15n {period})
+vggb ggb_s 0 pulse(0 {vdd} 85n {edge} {edge} 21n {period})
+vphb phb_s 0 pulse(0 {vdd} {85n+guard} {edge} {edge} 18n {period})
+vgtb gtb_s 0 pulse(0 {vdd} {85n+2*guard} {edge} {edge} 15n {period})
+rgga gga_s gga_r 1k
+rpha pha_s pha_r 1k
+rgta gta_s gta_r 1k
+rggb ggb_s ggb_r 1k
+rphb phb_s phb_r 1k
+rgtb gtb_s gtb_r 1k
+xdgga gga_r gga vdd 0 driver
+xdpha pha_r pha vdd 0 driver
+xdgta gta_r gta vdd 0 driver
+xdggb ggb_r ggb vdd 0 driver
+xdphb phb_r phb vdd 0 driver
+xdgtb gtb_r gtb vdd 0 driver
+vdis dis_s 0 0
+rdis dis_s dis 10k
+
+* output held at -1.0 V, then at -0.9 V for the output resistance
+xcore pha phb gta gtb gga ggb dis vneg vneg vdd 0 pumpcore
+vout vneg_s 0 pwl(0 -1.0 {tstep} -1.0 {tstep+1n} -0.9)
+rout vneg_s vneg 1
+
+.tran 0.5n {tstop}
+
+.meas tran q_out integ i(vout) from={tstart} to={tstart+period}
+.meas tran q_vdd integ i(vsup) from={tstart} to={tstart+period}
+.meas tran q_raised integ i(vout) from={tstop-period} to={tstop}
+.meas tran q_phase_pc param='-q_out/2*1e12'
+.meas tran i_out_ua param='-q_out/period*1e6'
+.meas tran r_out_ohm param='0.1*period/abs(q_raised-q_out)'
+.meas tran overhead_pct param='100*(q_vdd/q_out-1)'
+.meas tran fly_rest find v(xcore.fly_a) at={tstart+149n}
+.meas tran fly_rest_mv param='1000*abs(fly_rest)'
+.meas tran mo_high find v(xcore.mo_a) at={tstart+20n}
+.meas tran ng_low find v(xcore.ng_a) at={tstart+140n}
+.meas tran q_leak integ @m.xcore.xmga.msky130_fd_pr__pfet_01v8[id] from={tstart+13n} to={tstart+29n}
+.meas tran leakin_pct param='100*abs(q_leak)/abs(q_out/2)'
+.meas tran i_clamp avg @m.xcore.xmcl.msky130_fd_pr__nfet_01v8[id] from={tstart} to={tstep}
+.meas tran clamp_ua param='1e6*abs(i_clamp)'
+.meas tran q_recharge integ @m.xcore.xmdpa.msky130_fd_pr__pfet_01v8[id] from={tstart+29n} to={tstart+84n}
+.meas tran q_plate integ @c.xcore.xcflya.c1[i] from={tstart+29n} to={tstart+84n}
+.meas tran bottom_ratio_pct param='100*(abs(q_recharge)/abs(q_plate)-1)'
+
+.control
+set num_threads=1
+save i(vout) i(vsup) v(xcore.fly_a) v(xcore.mo_a) v(xcore.ng_a) @m.xcore.xmga.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmcl.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdpa.msky130_fd_pr__pfet_01v8[id] @c.xcore.xcflya.c1[i]
+save `python3 $ROOT/scripts/reverse_charge.py --vectors`
+run
+write reverse.raw `python3 $ROOT/scripts/reverse_charge.py --vectors`
+quit
+.endc
+
+.end

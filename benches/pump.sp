@@ -1,0 +1,42 @@
+disrev pump: regulated output from the regulated state
+
+.include ../spice/negpump.spice
+
+.param iload=200u
+.param tsettle=0.3u
+.param tstop={iload > 100u ? 2.3u : 6.3u}
+
+* supply, reference and clock, each through a source resistance
+vsup vdd 0 {vdd}
+vrefsrc vref_s 0 {vref}
+rref vref_s vref 100
+vclk clk_s 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
+rclk clk_s clk 1k
+vensrc en_s 0 {vdd}
+ren en_s en 10k
+
+* load and the top cell
+iload 0 vneg {iload}
+xdut vdd 0 vneg vref clk en negpump
+
+.ic v(vneg)=-1.0
+.tran 0.5n {tstop} {tsettle}
+
+.meas tran vout_mean avg v(vneg) from={tsettle} to={tstop}
+.meas tran vout_pp pp v(vneg) from={tsettle} to={tstop}
+.meas tran ivdd avg i(vsup) from={tsettle} to={tstop}
+.meas tran ripple_mv param='vout_pp*1000'
+.meas tran efficiency_pct param='100*abs(vout_mean)*iload/(vdd*abs(ivdd))'
+
+.control
+set num_threads=1
+save v(vneg) i(vsup)
+save `python3 $ROOT/scripts/reverse_charge.py --vectors`
+save `python3 $ROOT/scripts/pump_figures.py --vectors`
+run
+write reverse.raw `python3 $ROOT/scripts/reverse_charge.py --vectors`
+write figures.raw `python3 $ROOT/scripts/pump_figures.py --vectors`
+quit
+.endc
+
+.end

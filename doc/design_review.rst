@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Ground switches gated by the opposite flying node get about 2.7 V gate to channel at ff_hot, too little drive at ss_cold, and neither conducts while parked, so the side that fired last keeps about +0.6 V and the next burst opens with an almost empty window.
+     - critical
+     - Each ground switch has its own phase (gga, ggb) through a boost capacitor and stays on through the charge state, dead time and park. Its n-well follows the higher of fly and vss.
+     - ``pump`` and ``startup`` print the peak voltage across every core device. ``core`` prints the charge of every window after a pause in the clock.
+   * - R2
+     - The efficiency budget at ff_hot left out the flying-node load, leakage and the growth of a supply-derived comparator bias, and gave 37.4% at a mean output of -0.93 V.
+     - major
+     - Full loss table at ff_hot, comparator and bias at most 8 uA with the current set from vref, the mean output centred within 30 mV, 40% at ff_hot on the schematic before layout.
+     - ``pump`` at ff_hot and 200 uA prints ``efficiency_pct`` and the windows per crossing. ``comparator`` prints its supply current at every corner.
+   * - R3
+     - Delay cells spread about 2.7 times from ss_cold to ff_hot, so 2 ns of dead time at ff_hot became 5.4 ns at ss_cold, over the old 4 ns maximum, and the guards ate the on-time of a 22.5 ns half-period.
+     - major
+     - Dead time 2 ns to 6 ns, guards at least 1 ns at ff_hot, on-time of the output switch at least 3.5 transfer time constants at ss_cold with 45% duty.
+     - ``clkgen`` at 45% and 55% duty prints the dead time, the guards and the on-time at every corner.
+   * - R4
+     - The CI run had no margin, mostly because every pump run simulated its own start-up.
+     - major
+     - ``pump`` starts from the regulated state, settles for 0.3 us and measures 2 us at 200 uA or 6 us at 20 uA.
+     - ``pump`` at ss_cold, timed with its step count.
+   * - R5
+     - The reverse charge could not be read at the top level, because the core's output pins are inside the top cell and no ideal source may stand between blocks.
+     - major
+     - The post script of ``pump`` finds the output transistors in the netlist of the run by connectivity and reads their saved currents.
+     - ``pump`` prints ``reverse_pct``. The measurement has unit tests on small inputs with known answers.
+   * - R6
+     - With enable low nothing held the output, so the load lifted it above vss until a p-well junction forward-biased.
+     - major
+     - An output clamp in the core holds vneg near vss while enable is low and is released before the first window.
+     - ``startup`` starts with enable low under load. ``disable`` drops enable in regulation.
+   * - R7
+     - The divider's source resistance and the comparator input add 6 to 12 ns of lag, so several windows fire per crossing.
+     - minor
+     - MiM compensation across both divider legs. Ripple is budgeted as a number of steps.
+     - ``comparator`` drives the divider with 29, 37 and 45 mV steps. ``pump`` prints the windows per crossing.
+   * - R8
+     - Minimum-length PMOS leak about 133 nA per um at 125 C, which took 5 points of efficiency in a review model.
+     - major
+     - Every PMOS that sits off while parked has L of at least 0.18 um.
+     - ``pump`` at ff_hot prints ``efficiency_pct`` and ``idle_ua``.
+   * - R9
+     - A ground-switch gate whose on level is restored to vneg leaves the off level on a capacitor ratio, and at ff_hot lets several percent of each packet in from vss.
+     - major
+     - The ground-switch gate is restored to vss when off and boosted to about -0.55 vdd when on.
+     - ``core`` prints the charge that the ground switch lets in during each window and the residue on fly at the end of the charge state.
+   * - R10
+     - An output clamp with its gate at vss has 1.0 V of drive in regulation and draws more than the load.
+     - major
+     - The clamp sits in an isolated p-well at the lower of vneg and vss, and its gate is held at vneg while enabled.
+     - ``core`` prints the clamp current with enable high at -1.0 V.
+   * - R11
+     - The bottom-plate loss was booked at a quarter of its value.
+     - minor
+     - The loss table books 7 to 16 uW.
+     - ``pump`` at ff_hot prints ``efficiency_pct``.
+   * - R12
+     - The output-switch p-well sees about 3.9 V to its deep n-well in every cycle, which a single 1.98 V bound on every terminal pair would fail.
+     - minor
+     - That junction has a stress limit of its own, far below its breakdown.
+     - ``pump`` prints ``stress_pwdnw_v`` apart from ``stress_v``.
+   * - R13
+     - The ground-switch phase could be read as widened across the drv edges, which opens a path from vss through both switches to vneg.
+     - minor
+     - Every phase is active high at the core pins, and the gga interval is the gta interval widened by two guards at each end.
+     - ``clkgen`` checks the nesting of every window.
+   * - S1
+     - Dropping enable in regulation drives the clamp gate towards vdd while its source is still at -1.0 V, about 3 V across the oxide at ff_hot.
+     - major
+     - The clamp gate is moved only through a capacitor from the disable edge, so it rises by at most vdd above vneg, and a weak cascoded keeper takes it to vdd once vneg has returned.
+     - ``disable`` at ff_hot prints the peak clamp gate voltage.
+   * - S2
+     - The binding efficiency, ripple and mean-output rows could pass on the schematic while the drawn core adds enough capacitance to lose them.
+     - major
+     - The benches of those rows will instantiate the extracted core once it is drawn, and the figures say which netlist made them.
+     - Not built yet; the rows stay open until the extracted core is simulated.
+   * - S3
+     - The sign-off corners pair slow transistors with high capacitance and fast with low, which flatters the boost ratio. Fast transistors with high MiM capacitance at 1.98 V put about 2.02 V from gate to fly on the output switch, and slow transistors with low MiM at 1.62 V leave it weak.
+     - major
+     - Crossing runs with the passives reversed, printing the output-switch on-resistance and the peak stress.
+     - Runs once outside CI before the corners close.

@@ -1,0 +1,245 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "figures"
+GENERATOR = "tests/test_pump_figures.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import pump_figures  # noqa: E402
+from reverse_charge import Failure  # noqa: E402
+
+NS = 1e-9
+TIME = np.arange(0, 1001) * NS
+HIGH = 1.8
+LEVEL = HIGH / 2
+
+
+def pulses(*spans):
+    values = np.zeros_like(TIME)
+    for start, stop in spans:
+        values[(TIME >= start * NS) & (TIME < stop * NS)] = HIGH
+    return values
+
+
+# windows per crossing
+
+def test_windows_per_crossing_counts_windows_after_each_request():
+    request = pulses((100, 130), (400, 420), (700, 760))
+    side_a = pulses((110, 120), (410, 420), (710, 720), (760, 770))
+    side_b = pulses((135, 145))
+    mean, most = pump_figures.windows_per_crossing(TIME, request, [side_a, side_b], LEVEL)
+    assert mean == pytest.approx(5 / 3)
+    assert most == 2
+
+
+def test_windows_per_crossing_largest_in_either_order():
+    request = pulses((100, 130), (400, 420), (700, 760))
+    first = pulses((110, 120), (140, 150), (160, 170), (410, 420), (710, 720))
+    last = pulses((110, 120), (410, 420), (710, 720), (740, 750), (770, 780))
+    assert pump_figures.windows_per_crossing(TIME, request, [first, pulses()], LEVEL) == (pytest.approx(5 / 3), 3)
+    assert pump_figures.windows_per_crossing(TIME, request, [last, pulses()], LEVEL) == (pytest.approx(5 / 3), 3)
+
+
+def test_windows_per_crossing_uses_rising_edges():
+    # a window that starts while the request is high and ends after it falls belongs to that request
+    request = pulses((100, 200), (500, 510))
+    side = pulses((150, 250), (210, 260), (505, 515))
+    mean, most = pump_figures.windows_per_crossing(TIME, request, [side, pulses()], LEVEL)
+    assert (mean, most) == (pytest.approx(1.0), 1)
+
+
+def test_windows_per_crossing_counts_a_request_in_progress():
+    request = pulses((0, 50), (500, 520))
+    side = pulses((10, 20), (30, 40), (510, 520))
+    assert pump_figures.windows_per_crossing(TIME, request, [side, pulses()], LEVEL) == (pytest.approx(1.5), 2)
+
+
+def test_windows_per_crossing_without_request_fails():
+    with pytest.raises(Failure, match="never asked"):
+        pump_figures.windows_per_crossing(TIME, pulses(), [pulses((10, 20)), pulses()], LEVEL)
+
+
+# idle current
+
+def test_idle_current_leaves_out_windows_and_their_recharge():
+    supply = np.full_like(TIME, 10e-6)
+    side = pulses((200, 220))
+    # the recharge after the window falls draws 1 mA for 30 ns, inside the settling time
+    supply[(TIME >= 200 * NS) & (TIME < 250 * NS)] = 1e-3
+    current, span = pump_figures.idle_current(TIME, supply, [side, pulses()], LEVEL)
+    assert current == pytest.approx(10e-6, rel=1e-9)
+    assert span == pytest.approx((1000 - 50 - 70) * NS, rel=0.01)
+
+
+def test_idle_current_weights_by_time():
+    supply = np.where(TIME < 500 * NS, 20e-6, 5e-6)
+    current, _ = pump_figures.idle_current(TIME, supply, [pulses(), pulses()], LEVEL)
+    expected = (20e-6 * 450 + 5e-6 * 500) / 950
+    assert current == pytest.approx(expected, rel=2e-3)
+
+
+def test_idle_current_with_no_idle_stretch_is_none():
+    side = pulses(*[(start, start + 25) for start in range(0, 1000, 50)])
+    other = pulses(*[(start + 25, start + 50) for start in range(0, 1000, 50)])
+    current, span = pump_figures.idle_current(TIME, np.ones_like(TIME), [side, other], LEVEL)
+    assert current is None and span == 0
+
+
+# stress
+
+CORE = """\
+.subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg_a vneg_b vdd vss
+xmoa vneg_a mo_a fly_a pw_a sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmga fly_a ng_a vss nw_a sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcfly fly_a drv_a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends pumpcore
+"""
+
+TOP = """\
+.subckt negpump vdd vss vneg vref clk en
+xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vdd vss pumpcore
+xcomparator fb vref en req vdd vss comparator
+.ends negpump
+.subckt comparator fb vref en req vdd vss
+.ends comparator
+xdut vdd 0 vneg vref clk en negpump
+"""
+
+
+def nodes(mo=0.0, ng=0.0):
+    data = {"time": TIME, "vdd": np.full_like(TIME, 1.8), "vneg": np.full_like(TIME, -1.0),
+            "xdut.fly_a": np.where(TIME < 500 * NS, 0.8, -1.8), "xdut.xcore.mo_a": np.full_like(TIME, -1.0),
+            "xdut.xcore.fly_a": np.where(TIME < 500 * NS, 0.8, -1.8), "xdut.xcore.pw_a": np.full_like(TIME, -1.0),
+            "xdut.xcore.ng_a": np.full_like(TIME, 0.0), "xdut.xcore.nw_a": np.full_like(TIME, 0.8)}
+    data["xdut.xcore.pw_a"] = np.minimum(data["xdut.xcore.fly_a"], -1.0)
+    data["xdut.xcore.nw_a"] = np.maximum(data["xdut.xcore.fly_a"], 0.0)
+    data["xdut.xcore.mo_a"] = data["xdut.xcore.mo_a"] + mo * (TIME > 600 * NS)
+    data["xdut.xcore.ng_a"] = data["xdut.xcore.ng_a"] - ng * (TIME < 300 * NS)
+    return data
+
+
+def place():
+    from reverse_charge import Netlist
+    return pump_figures.Place(Netlist(line.lower() for line in (CORE + TOP).splitlines() if line and line[0] != "*"), "pumpcore")
+
+
+def test_place_names_nets_as_saved():
+    core = place()
+    assert core.net("fly_a") == "xdut.xcore.fly_a"
+    assert core.net("vneg_a") == "vneg"
+    assert core.net("vss") == "0"
+    assert core.net("pha_in") == "xdut.pha_in"
+
+
+def test_stress_picks_the_worse_device_in_either_order():
+    core = place()
+    # without either, 1.8 V from vneg to fly at 0.8 V
+    assert pump_figures.stress(core, nodes())[:2] == (pytest.approx(1.8), "xmoa")
+    # output switch gate at +0.2 V against fly at -1.8 V
+    worst, where, _ = pump_figures.stress(core, nodes(mo=1.2, ng=1.0))
+    assert worst == pytest.approx(2.0) and where == "xmoa"
+    # ground switch gate at -1.3 V against fly at 0.8 V
+    worst, where, _ = pump_figures.stress(core, nodes(mo=0.5, ng=1.3))
+    assert worst == pytest.approx(2.1) and where == "xmga"
+    worst, where, _ = pump_figures.stress(core, nodes(mo=1.4, ng=1.3))
+    assert worst == pytest.approx(2.2) and where == "xmoa"
+
+
+def test_stress_of_the_well_junction_against_vdd():
+    _, _, junction = pump_figures.stress(place(), nodes())
+    assert junction == pytest.approx(3.6)
+
+
+def test_stress_without_a_node_fails():
+    data = nodes()
+    del data["xdut.xcore.ng_a"]
+    with pytest.raises(Failure, match="ng_a"):
+        pump_figures.stress(place(), data)
+
+
+def test_stress_with_a_nan_fails():
+    data = nodes()
+    data["xdut.xcore.mo_a"][10] = np.nan
+    with pytest.raises(Failure, match="not finite"):
+        pump_figures.stress(place(), data)
+
+
+# whole script on a run folder
+
+def write_raw(path, data):
+    names = list(data)
+    header = [f"Title: generated by {GENERATOR}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(TIME)}", "Variables:"]
+    header += [f"\t{number}\t{'time' if name == 'time' else ('i(' + name + ')' if name == 'vsup' else 'v(' + name + ')')}\tx"
+               for number, name in enumerate(names)]
+    table = np.column_stack([data[name] for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def run_folder(name, data):
+    folder = CASES / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"* generated by {GENERATOR}\n" + CORE + TOP + ".end\n")
+    raw = folder / "figures.raw"
+    raw.unlink(missing_ok=True)
+    if data is not None:
+        write_raw(raw, data)
+    return folder
+
+
+def loop_data():
+    data = nodes()
+    data["xdut.pha_in"] = pulses((110, 120), (410, 420))
+    data["xdut.phb_in"] = pulses((140, 150))
+    data["xdut.req"] = pulses((100, 130), (400, 415))
+    data["vsup"] = -np.full_like(TIME, 12e-6)
+    return data
+
+
+def test_main_prints_every_figure(capsys):
+    folder = run_folder("loop", loop_data())
+    assert pump_figures.main(["--dir", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["windows_per_crossing"]) == pytest.approx(1.5)
+    assert float(printed["windows_per_crossing_max"]) == 2
+    assert float(printed["idle_ua"]) == pytest.approx(12.0)
+    assert float(printed["stress_v"]) == pytest.approx(1.8)
+    assert float(printed["stress_pwdnw_v"]) == pytest.approx(3.6)
+
+
+def test_main_with_prefix_and_no_loop(capsys):
+    data = nodes()
+    folder = run_folder("startup", data)
+    assert pump_figures.main(["--dir", str(folder), "--no-loop", "--prefix", "startup_"]) == 0
+    out = capsys.readouterr().out
+    assert "startup_stress_v = 1.8" in out and "idle_ua" not in out
+
+
+def test_main_lists_the_vectors_to_save(capsys):
+    folder = run_folder("vectors", None)
+    assert pump_figures.main(["--dir", str(folder), "--vectors"]) == 0
+    names = capsys.readouterr().out.split()
+    assert "v(xdut.xcore.fly_a)" in names and "v(xdut.req)" in names and "v(xdut.pha_in)" in names
+    assert "i(vsup)" in names and "v(0)" not in names
+
+
+@pytest.mark.parametrize("name, damage, message", [
+    ("missing", None, "missing"),
+    ("garbled", b"Title: x\nNo. Variables: nine\n", "garbled"),
+    ("no_supply", "vsup", "current of vsup"),
+])
+def test_main_fails_on_bad_input(capsys, name, damage, message):
+    folder = run_folder(name, None if damage is None else loop_data())
+    if isinstance(damage, bytes):
+        (folder / "figures.raw").write_bytes(damage + b"Binary:\n\x00\x01")
+    elif isinstance(damage, str):
+        data = loop_data()
+        del data[damage]
+        write_raw(folder / "figures.raw", data)
+    assert pump_figures.main(["--dir", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err and " = " not in captured.out
