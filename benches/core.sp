@@ -8,6 +8,8 @@ disrev pump core: phases at the core pins, output held at -1.0 V
 .param tstart=300n tstep=450n tstop=750n
 
 vsup vdd 0 {vdd}
+vrefsrc vref_s 0 {vref}
+rref vref_s vref 100
 
 * phases as the clock generator makes them, one guard apart, through the real drivers
 vgga gga_s 0 pulse(0 {vdd} 10n {edge} {edge} 21n {period})
@@ -32,7 +34,7 @@ vdis dis_s 0 0
 rdis dis_s dis 10k
 
 * output held at -1.0 V, then at -0.9 V for the output resistance
-xcore pha phb gta gtb gga ggb dis vneg vneg vdd 0 pumpcore
+xcore pha phb gta gtb gga ggb dis vneg vneg vref vdd 0 pumpcore
 vout vneg_s 0 pwl(0 -1.0 {tstep} -1.0 {tstep+1n} -0.9)
 rout vneg_s vneg 1
 

@@ -19,7 +19,9 @@ ren en_s en 10k
 iload 0 vneg {iload}
 xdut vdd 0 vneg vref clk en negpump
 
-.ic v(vneg)=-1.0
+* regulated state: flying nodes at vss, ground-switch gates boosted low, clamp gate at vneg
+.ic v(vneg)=-1.0 v(xdut.xcore.fly_a)=0 v(xdut.xcore.fly_b)=0
+.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xcore.cg)=-1.0
 .tran 0.5n {tstop} {tsettle}
 
 .meas tran vout_mean avg v(vneg) from={tsettle} to={tstop}

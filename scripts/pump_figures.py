@@ -113,21 +113,29 @@ def idle_current(time, supply, phases, level):
 
 
 def stress(core, data):
-    """Largest voltage across any pair of terminals of a core transistor, and across each isolated p-well junction."""
-    worst, where = 0.0, ""
+    """Largest voltage across the gate or the channel of any core transistor, largest reverse voltage on a body
+    junction, largest forward bias of a body diode, and the largest voltage across an isolated p-well junction."""
+    peaks = {"stress": (0.0, ""), "junction": (0.0, ""), "forward": (-np.inf, "")}
     wells = set()
+
+    def keep(kind, value, name):
+        if value > peaks[kind][0]:
+            peaks[kind] = (value, name)
+
     for name, model, nets in core.devices():
-        values = [column(data, net) for net in nets]
-        for first in range(4):
-            for second in range(first + 1, 4):
-                peak = float(np.max(np.abs(values[first] - values[second])))
-                if peak > worst:
-                    worst, where = peak, name
+        drain, gate, source, body = (column(data, net) for net in nets)
+        for first, second in ((gate, drain), (gate, source), (gate, body), (drain, source)):
+            keep("stress", float(np.max(np.abs(first - second))), name)
+        # a body diode conducts from p to n: the p-well of an nfet, the drain or source of a pfet
+        sign = 1 if "nfet" in model else -1
+        for terminal in (drain, source):
+            keep("forward", float(np.max(sign * (body - terminal))), name)
+            keep("junction", float(np.max(sign * (terminal - body))), name)
         if "nfet" in model and nets[3] != core.net(GROUND_PORT):
             wells.add(nets[3])
     supply = column(data, core.net(SUPPLY_PORT))
-    junction = max((float(np.max(supply - column(data, well))) for well in wells), default=0.0)
-    return worst, where, junction
+    well = max((float(np.max(supply - column(data, net))) for net in wells), default=0.0)
+    return peaks, well
 
 
 def main(argv=None):
@@ -151,9 +159,9 @@ def main(argv=None):
         core = Place(netlist, CORE)
         time = data["time"]
         level = float(np.median(column(data, core.net(SUPPLY_PORT)))) / 2
-        worst, where, junction = stress(core, data)
-        figures = {"stress_v": worst, "stress_pwdnw_v": junction}
-        notes = [f"largest stress across {where}"]
+        peaks, well = stress(core, data)
+        figures = {f"{kind}_v": value for kind, (value, _) in peaks.items()} | {"stress_pwdnw_v": well}
+        notes = [f"largest {kind} at {where}" for kind, (_, where) in peaks.items()]
         if not args.no_loop:
             phases = [column(data, core.net(pin)) for pin in WINDOW_PINS]
             request = column(data, Place(netlist, COMPARATOR).net("req"))

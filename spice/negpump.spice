@@ -12,7 +12,7 @@ xdrvgga gga gga_in vdd vss driver
 xdrvggb ggb ggb_in vdd vss driver
 
 * pump core; both output switches meet on vneg here
-xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vdd vss pumpcore
+xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vref vdd vss pumpcore
 xoutcap vneg vss outcap
 
 * regulation loop

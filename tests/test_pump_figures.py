@@ -111,8 +111,7 @@ xdut vdd 0 vneg vref clk en negpump
 
 
 def nodes(mo=0.0, ng=0.0):
-    data = {"time": TIME, "vdd": np.full_like(TIME, 1.8), "vneg": np.full_like(TIME, -1.0),
-            "xdut.fly_a": np.where(TIME < 500 * NS, 0.8, -1.8), "xdut.xcore.mo_a": np.full_like(TIME, -1.0),
+    data = {"time": TIME, "vdd": np.full_like(TIME, 1.8), "vneg": np.full_like(TIME, -1.0), "xdut.xcore.mo_a": np.full_like(TIME, -1.0),
             "xdut.xcore.fly_a": np.where(TIME < 500 * NS, 0.8, -1.8), "xdut.xcore.pw_a": np.full_like(TIME, -1.0),
             "xdut.xcore.ng_a": np.full_like(TIME, 0.0), "xdut.xcore.nw_a": np.full_like(TIME, 0.8)}
     data["xdut.xcore.pw_a"] = np.minimum(data["xdut.xcore.fly_a"], -1.0)
@@ -138,20 +137,40 @@ def test_place_names_nets_as_saved():
 def test_stress_picks_the_worse_device_in_either_order():
     core = place()
     # without either, 1.8 V from vneg to fly at 0.8 V
-    assert pump_figures.stress(core, nodes())[:2] == (pytest.approx(1.8), "xmoa")
+    assert pump_figures.stress(core, nodes())[0]["stress"] == (pytest.approx(1.8), "xmoa")
     # output switch gate at +0.2 V against fly at -1.8 V
-    worst, where, _ = pump_figures.stress(core, nodes(mo=1.2, ng=1.0))
+    worst, where = pump_figures.stress(core, nodes(mo=1.2, ng=1.0))[0]["stress"]
     assert worst == pytest.approx(2.0) and where == "xmoa"
     # ground switch gate at -1.3 V against fly at 0.8 V
-    worst, where, _ = pump_figures.stress(core, nodes(mo=0.5, ng=1.3))
+    worst, where = pump_figures.stress(core, nodes(mo=0.5, ng=1.3))[0]["stress"]
     assert worst == pytest.approx(2.1) and where == "xmga"
-    worst, where, _ = pump_figures.stress(core, nodes(mo=1.4, ng=1.3))
+    worst, where = pump_figures.stress(core, nodes(mo=1.4, ng=1.3))[0]["stress"]
     assert worst == pytest.approx(2.2) and where == "xmoa"
 
 
 def test_stress_of_the_well_junction_against_vdd():
-    _, _, junction = pump_figures.stress(place(), nodes())
-    assert junction == pytest.approx(3.6)
+    peaks, well = pump_figures.stress(place(), nodes())
+    assert well == pytest.approx(3.6)
+    assert peaks["forward"][0] == pytest.approx(0.0)
+    # the ground switch drain at -1.8 V against its n-well at 0 V, and fly against the output-switch p-well
+    assert peaks["junction"][0] == pytest.approx(1.8)
+
+
+def test_junction_stress_is_not_gate_stress():
+    data = nodes()
+    data["xdut.xcore.nw_a"] = np.full_like(TIME, 1.8)
+    peaks, _ = pump_figures.stress(place(), data)
+    assert peaks["junction"] == (pytest.approx(3.6), "xmga")
+    assert peaks["stress"][0] == pytest.approx(1.8)
+
+
+def test_forward_bias_of_a_body_diode_in_either_kind():
+    data = nodes()
+    data["xdut.xcore.pw_a"] = data["xdut.xcore.pw_a"] + 0.3 * (TIME > 800 * NS)
+    assert pump_figures.stress(place(), data)[0]["forward"] == (pytest.approx(0.3), "xmoa")
+    data = nodes()
+    data["xdut.xcore.nw_a"] = data["xdut.xcore.nw_a"] - 0.4 * (TIME < 100 * NS)
+    assert pump_figures.stress(place(), data)[0]["forward"] == (pytest.approx(0.4), "xmga")
 
 
 def test_stress_without_a_node_fails():

@@ -166,7 +166,9 @@ def cases():
     write_case("garbled", SCHEMATIC, NEGPUMP, good)
     garbled = CASES / "garbled" / "reverse.raw"
     garbled.write_text(garbled.read_text().replace("\t-5.000000000000000e-02\n", "\t-5.0e-02x\n", 1))
-    write_case("no_forward", SCHEMATIC, NEGPUMP, schematic_data(SIDE_A, [(time, -abs(value)) for time, value in SIDE_B]))
+    write_case("no_forward", SCHEMATIC, NEGPUMP, schematic_data([(time, -abs(value)) for time, value in SIDE_A],
+                                                                [(time, -abs(value)) for time, value in SIDE_B]))
+    write_case("silent_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_A, [(time, -abs(value) / 1000) for time, value in SIDE_B]))
     broken = good[f"@{device(('xdut', 'xcore', 'xmoa'))}[id]"].copy()
     broken[30] = np.nan
     write_case("not_finite", SCHEMATIC, NEGPUMP, good | {f"@{device(('xdut', 'xcore', 'xmoa'))}[id]": broken})
@@ -180,7 +182,7 @@ def run(case, *options):
 
 
 def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if " = " in line)}
 
 
 def test_charge_split_at_zero_crossing():
@@ -200,6 +202,13 @@ def test_worse_side_b():
     done = run("worse_b", *WINDOW)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_B, "reverse_pct_b": SHARE_A, "reverse_pct": SHARE_A}, rel=1e-5)
+
+
+def test_side_that_never_fired_is_left_out():
+    done = run("silent_b", *WINDOW)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct": SHARE_A}, rel=1e-5)
+    assert "side b passed no forward charge" in done.stdout
 
 
 def test_whole_run_is_default_window():
@@ -234,7 +243,7 @@ def test_extracted_answer():
     ("empty", "is empty"),
     ("truncated", "bytes of data"),
     ("garbled", "not a real number"),
-    ("no_forward", "no forward charge passed side b"),
+    ("no_forward", "no forward charge passed any side"),
     ("not_finite", "is not finite"),
 ])
 def test_failure(case, message, capsys):

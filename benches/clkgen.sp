@@ -1,0 +1,256 @@
+clkgen phase timing, supply current and req sampling
+
+* the drivers have their own supply, so i(vcg) is clkgen alone
+vcg vdd 0 {vdd}
+vdrv vddd 0 {vdd}
+
+* clock, 45% duty until 255 ns and 55% after
+vc45 c45 0 pulse(0 {vdd} 10n 0.3n 0.3n 22.2n 50n)
+vc55 c55 0 pulse(0 {vdd} 10n 0.3n 0.3n 27.2n 50n)
+bclk clks 0 v = time < 255n ? v(c45) : v(c55)
+rclk clks clk 1k
+
+* en rises once both latches have sampled it low, and falls while a side a window is open
+ven ens 0 pwl(0 0 40n 0 40.3n {vdd} 1425n {vdd} 1425.3n 0)
+ren ens en 10k
+
+* req held to 500 ns, then 15 ns across a rising clock edge, 500 ns low, high again mid half-period
+vreq reqs 0 pwl(0 {vdd} 500n {vdd} 500.3n 0 700n 0 700.3n {vdd} 715n {vdd} 715.3n 0
++ 1222n 0 1222.3n {vdd})
+rreq reqs req 10k
+
+xdut clk en req phai phbi gtai gtbi ggai ggbi dis vdd 0 clkgen
+
+* drivers and core input stages
+xdpa phai pa vddd 0 driver
+xdpb phbi pb vddd 0 driver
+xdta gtai ta vddd 0 driver
+xdtb gtbi tb vddd 0 driver
+xdga ggai ga vddd 0 driver
+xdgb ggbi gb vddd 0 driver
+cpa pa 0 0.35p
+cpb pb 0 0.35p
+cta ta 0 0.03p
+ctb tb 0 0.03p
+cga ga 0 0.03p
+cgb gb 0 0.03p
+cdis dis 0 10f
+
+.save v(vdd) v(clk) v(req) v(pa) v(pb) v(ta) v(tb) v(ga) v(gb) v(dis) i(vcg)
+.tran 50p 1500n
+
+.control
+set num_threads=1
+run
+let vh = v(vdd)[0]/2
+
+* supply current, pumping at 45% duty and parked with req low
+* meas results go to /dev/null so that the log holds only the figures
+meas tran irun avg i(vcg) from=100n to=250n > /dev/null
+meas tran iidle avg i(vcg) from=800n to=1200n > /dev/null
+let run_ua = -irun*1e6
+let idle_ua = -iidle*1e6
+
+* rising edges per pin, whole run and after req is released
+let npts = length(time)
+let late = time[1,npts-1] gt 500n
+foreach pin pa pb ta tb ga gb
+  let dig = v($pin) gt vh
+  let rise = pos(dig[1,npts-1] - dig[0,npts-2])
+  let all_$pin = mean(rise)*length(rise)
+  let late_$pin = mean(rise*late)*length(rise)
+end
+
+* guards and gta on-time of every window
+let guard_d45 = 1
+let guard_d55 = 1
+let guard_late = 1
+let on_d45 = 1
+let on_d55 = 1
+let on_late = 1
+let count_d45 = 0
+let count_d55 = 0
+foreach side a b
+  let k = 1
+  let count = all_t$side
+  while k le count
+    meas tran tgr when v(t$side)=$&vh rise=$&k > /dev/null
+    meas tran tgf when v(t$side)=$&vh fall=1 from=$&tgr > /dev/null
+    meas tran tpr when v(p$side)=$&vh rise=last to=$&tgr > /dev/null
+    meas tran tpf when v(p$side)=$&vh fall=1 from=$&tpr > /dev/null
+    meas tran tqr when v(g$side)=$&vh rise=last to=$&tpr > /dev/null
+    meas tran tqf when v(g$side)=$&vh fall=1 from=$&tqr > /dev/null
+    let low = tpr - tqr
+    if tgr - tpr lt low
+      let low = tgr - tpr
+    end
+    if tpf - tgf lt low
+      let low = tpf - tgf
+    end
+    if tqf - tpf lt low
+      let low = tqf - tpf
+    end
+    let on = tgf - tgr
+    if tgr gt 60n & tgr lt 255n
+      let count_d45 = count_d45 + 1
+      if low lt guard_d45
+        let guard_d45 = low
+      end
+      if on lt on_d45
+        let on_d45 = on
+      end
+    end
+    if tgr gt 310n & tgr lt 500n
+      let count_d55 = count_d55 + 1
+      if low lt guard_d55
+        let guard_d55 = low
+      end
+      if on lt on_d55
+        let on_d55 = on
+      end
+    end
+    if tgr gt 500n
+      if low lt guard_late
+        let guard_late = low
+      end
+      if on lt on_late
+        let on_late = on
+      end
+    end
+    let k = k + 1
+  end
+end
+
+* dead time after every window while req is held
+let dead_d45 = 1
+let dead_d55 = 1
+let deadmax_d45 = 0
+let deadmax_d55 = 0
+let pairs_d45 = 0
+let pairs_d55 = 0
+foreach pair 1 2
+  if $pair eq 1
+    set first = pa
+    set second = pb
+  else
+    set first = pb
+    set second = pa
+  end
+  let k = 1
+  while k le all_$first
+    meas tran tf when v($first)=$&vh fall=$&k > /dev/null
+    if tf gt 500n
+      break
+    end
+    meas tran tr when v($second)=$&vh rise=1 from=$&tf > /dev/null
+    let dead = tr - tf
+    if tf gt 60n & tf lt 255n
+      let pairs_d45 = pairs_d45 + 1
+      if dead lt dead_d45
+        let dead_d45 = dead
+      end
+      if dead gt deadmax_d45
+        let deadmax_d45 = dead
+      end
+    end
+    if tf gt 310n & tf lt 500n
+      let pairs_d55 = pairs_d55 + 1
+      if dead lt dead_d55
+        let dead_d55 = dead
+      end
+      if dead gt deadmax_d55
+        let deadmax_d55 = dead
+      end
+    end
+    let k = k + 1
+  end
+end
+
+* first window after req rises mid half-period
+meas tran treq when v(req)=$&vh rise=last > /dev/null
+meas tran tfa when v(pa)=$&vh rise=1 from=$&treq > /dev/null
+meas tran tfb when v(pb)=$&vh rise=1 from=$&treq > /dev/null
+let start = tfa
+if tfb lt tfa
+  let start = tfb
+end
+let latency_ns = (start - treq)*1e9
+meas tran tedge when v(clk)=$&vh cross=last to=$&start > /dev/null
+let sample_ns = (start - tedge)*1e9
+
+* parked with req low and after en falls, dis follows en
+let parked = 1
+foreach pin pa pb ta tb ga gb
+  meas tran peak_req max v($pin) from=800n to=1195n > /dev/null
+  meas tran peak_en max v($pin) from=1470n to=1500n > /dev/null
+  if peak_req gt 0.1*vh | peak_en gt 0.1*vh
+    let parked = 0
+  end
+end
+meas tran dis_run max v(dis) from=50n to=1420n > /dev/null
+meas tran dis_stop min v(dis) from=1440n to=1500n > /dev/null
+if dis_run gt 0.1*vh | dis_stop lt 1.9*vh
+  let parked = 0
+end
+
+* windows after req is released: one per pin and side, every guard at least 1 ns
+let windows = late_ta + late_tb
+let windows_whole = 1
+if late_pa ne late_ta | late_ga ne late_ta | late_pb ne late_tb | late_gb ne late_tb
+  let windows_whole = 0
+end
+if guard_late lt 1n | on_late le 0
+  let windows_whole = 0
+end
+
+* a duty with fewer than six windows or pairs fails every timing figure
+if count_d45 lt 6 | pairs_d45 lt 6
+  let guard_d45 = 0
+  let on_d45 = 0
+  let dead_d45 = 0
+  let deadmax_d45 = 1
+end
+if count_d55 lt 6 | pairs_d55 lt 6
+  let guard_d55 = 0
+  let on_d55 = 0
+  let dead_d55 = 0
+  let deadmax_d55 = 1
+end
+
+let dead_d45_ns = dead_d45*1e9
+let dead_d55_ns = dead_d55*1e9
+let dead_max_d45_ns = deadmax_d45*1e9
+let dead_max_d55_ns = deadmax_d55*1e9
+let guard_d45_ns = guard_d45*1e9
+let guard_d55_ns = guard_d55*1e9
+let gta_on_d45_ns = on_d45*1e9
+let gta_on_d55_ns = on_d55*1e9
+let guard_req_ns = guard_late*1e9
+let dead_ns = dead_d45_ns
+if dead_d55_ns lt dead_ns
+  let dead_ns = dead_d55_ns
+end
+let dead_max_ns = dead_max_d45_ns
+if dead_max_d55_ns gt dead_max_ns
+  let dead_max_ns = dead_max_d55_ns
+end
+let guard_ns = guard_d45_ns
+if guard_d55_ns lt guard_ns
+  let guard_ns = guard_d55_ns
+end
+let gta_on_ns = gta_on_d45_ns
+if gta_on_d55_ns lt gta_on_ns
+  let gta_on_ns = gta_on_d55_ns
+end
+
+print dead_d45_ns dead_max_d45_ns guard_d45_ns gta_on_d45_ns
+print dead_d55_ns dead_max_d55_ns guard_d55_ns gta_on_d55_ns
+print dead_ns dead_max_ns guard_ns gta_on_ns
+print run_ua idle_ua latency_ns sample_ns
+print windows windows_whole guard_req_ns parked
+
+* stop here, because batch mode would otherwise run the transient a second time
+quit
+.endc
+
+.end

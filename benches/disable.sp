@@ -1,0 +1,37 @@
+disrev disable: enable dropped mid-window in regulation, under load
+
+.include ../spice/negpump.spice
+
+.param iload=200u
+.param toff=0.5225u
+.param tstop=3u
+
+vsup vdd 0 {vdd}
+vrefsrc vref_s 0 {vref}
+rref vref_s vref 100
+vclk clk_s 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
+rclk clk_s clk 1k
+vensrc en_s 0 pwl(0 {vdd} {toff} {vdd} {toff+0.3n} 0)
+ren en_s en 10k
+
+iload 0 vneg {iload}
+xdut vdd 0 vneg vref clk en negpump
+
+* regulated state: flying nodes at vss, ground-switch gates boosted low, clamp gate at vneg
+.ic v(vneg)=-1.0 v(xdut.xcore.fly_a)=0 v(xdut.xcore.fly_b)=0
+.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xcore.cg)=-1.0
+.tran 0.5n {tstop} 0.3u
+
+.meas tran vneg_off_v find v(vneg) at={tstop-1n}
+.meas tran vneg_off_max max v(vneg) from={toff} to={tstop}
+
+.control
+set num_threads=1
+save v(vneg) v(en)
+save `python3 $ROOT/scripts/pump_figures.py --vectors`
+run
+write figures.raw `python3 $ROOT/scripts/pump_figures.py --vectors`
+quit
+.endc
+
+.end
