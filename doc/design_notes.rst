@@ -69,6 +69,9 @@ Benches and measurement
 Second transient in batch mode
    A deck whose .control section ends with ``write`` ran its transient a second time after the section, and the second pass reported every ``param`` measure as failed, which voided the run. Every deck now ends its .control section with ``quit``.
 
+Ground-switch gate set twice in the burst bench
+   The first burst bench set the ground-switch gates to -0.55 vdd with .ic while the clock generator's starting state still held gga high, so the first falling edge of gga took a gate to -1.9 V. Its ground switch then never turned fully off, and the next window of that side let charge in from vss and moved only 78.6% of the mean at ff_hot. The bench now fires warm-up windows on both sides and sets no internal node.
+
 Time step forced by the print step
    With a 20 ps print step and no maximum, ngspice took the print step as the maximum step and the core bench took 42 s for 750 ns. A 0.5 ns step took 5 s with the same charge per window.
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Ground switches gated by the opposite flying node get about 2.7 V gate to channel at ff_hot, too little drive at ss_cold, and neither conducts while parked, so the side that fired last keeps about +0.6 V and the next burst opens with an almost empty window.
      - critical
      - Each ground switch has its own phase (gga, ggb) through a boost capacitor and stays on through the charge state, dead time and park. Its n-well follows the higher of fly and vss.
-     - ``pump`` and ``startup`` print the peak voltage across every core device. ``core`` prints the charge of every window after a pause in the clock.
+     - ``pump`` and ``startup`` print the peak voltage across every core device. ``burst`` drives the clock generator and the core with a request of one half-period, a longer one and a 12 ns one, each after 500 ns of pause, and holds every window's charge within 20% of the mean.
    * - R2
      - The efficiency budget at ff_hot left out the flying-node load, leakage and the growth of a supply-derived comparator bias, and gave 37.4% at a mean output of -0.93 V.
      - major
@@ -80,15 +80,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S1
      - Dropping enable in regulation drives the clamp gate towards vdd while its source is still at -1.0 V, about 3 V across the oxide at ff_hot.
      - major
-     - The clamp gate is moved only through a capacitor from the disable edge, so it rises by at most vdd above vneg, and a weak cascoded keeper takes it to vdd once vneg has returned.
-     - ``disable`` at ff_hot prints the peak clamp gate voltage.
+     - The clamp gate is moved only through a capacitor from the disable edge, so it rises by less than vdd above vneg, and a weak cascoded keeper from vref takes it to about 1.2 V once vneg has returned. The gate of the clamp's pull-down has a capacitor of its own, so the pull-down lets go of the boosted gate while vneg is still low.
+     - ``disable`` drops enable mid-window in regulation at every corner and both loads. At ff_hot and 200 uA the clamp peaks at 1.92 V from gate to source and vneg returns to within 20 mV of vss.
    * - S2
      - The binding efficiency, ripple and mean-output rows could pass on the schematic while the drawn core adds enough capacitance to lose them.
      - major
      - The benches of those rows will instantiate the extracted core once it is drawn, and the figures say which netlist made them.
-     - Not built yet; the rows stay open until the extracted core is simulated.
+     - Not built yet. The rows stay open until the extracted core is simulated.
    * - S3
-     - The sign-off corners pair slow transistors with high capacitance and fast with low, which flatters the boost ratio. Fast transistors with high MiM capacitance at 1.98 V put about 2.02 V from gate to fly on the output switch, and slow transistors with low MiM at 1.62 V leave it weak.
+     - The sign-off corners pair slow transistors with high capacitance and fast with low, which flatters the boost ratio. Fast transistors with high MiM capacitance at 1.98 V would put about 2.02 V from gate to fly on the output switch, and slow transistors with low MiM at 1.62 V would leave it weak.
      - major
-     - Crossing runs with the passives reversed, printing the output-switch on-resistance and the peak stress.
-     - Runs once outside CI before the corners close.
+     - None needed for the output switch. It conducts from its restored gate as soon as fly falls below vneg, so fly has risen most of the way to vneg before the gate-control phase boosts the gate. A pump run at 200 uA with fast transistors and high capacitance at 1.98 V gave at most 1.21 V from gate to fly at 125 C and 1.25 V at -40 C, and slow transistors with low capacitance at 1.62 V and -40 C regulated at -0.998 V.
+     - The full set of crossings, with the output-switch on-resistance printed, runs once outside CI before the corners close.
