@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The CI run had no margin, mostly because every pump run simulated its own start-up.
      - major
      - ``pump`` starts from the regulated state, settles for 0.3 us and measures 2 us at 200 uA or 6 us at 20 uA.
-     - ``pump`` at ss_cold, timed with its step count.
+     - On the schematic, ``pump`` at ss_cold took about 70 s at 200 uA (8,338 stored points) and 89 s at 20 uA (15,493) with eight runs sharing the machine. The settled output of ``startup``, from a cold start, agrees with the mean of ``pump`` at 200 uA within 1.9 mV at every corner.
    * - R5
      - The reverse charge could not be read at the top level, because the core's output pins are inside the top cell and no ideal source may stand between blocks.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Dropping enable in regulation drives the clamp gate towards vdd while its source is still at -1.0 V, about 3 V across the oxide at ff_hot.
      - major
      - The clamp gate is moved only through a capacitor from the disable edge, so it rises by less than vdd above vneg, and a weak cascoded keeper from vref takes it to about 1.2 V once vneg has returned. The gate of the clamp's pull-down has a capacitor of its own, so the pull-down lets go of the boosted gate while vneg is still low.
-     - ``disable`` drops enable mid-window in regulation at every corner and both loads. At ff_hot and 200 uA the clamp peaks at 1.92 V from gate to source and vneg returns to within 20 mV of vss.
+     - ``disable`` drops enable mid-window in regulation at every corner and both loads. On the schematic at ff_hot and 200 uA the clamp peaks at 1.92 V from gate to source, and vneg returns to within 20 mV of vss at every corner.
    * - S2
      - The binding efficiency, ripple and mean-output rows could pass on the schematic while the drawn core adds enough capacitance to lose them.
      - major
@@ -90,5 +90,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S3
      - The sign-off corners pair slow transistors with high capacitance and fast with low, which flatters the boost ratio. Fast transistors with high MiM capacitance at 1.98 V would put about 2.02 V from gate to fly on the output switch, and slow transistors with low MiM at 1.62 V would leave it weak.
      - major
-     - None needed for the output switch. It conducts from its restored gate as soon as fly falls below vneg, so fly has risen most of the way to vneg before the gate-control phase boosts the gate. A pump run at 200 uA with fast transistors and high capacitance at 1.98 V gave at most 1.21 V from gate to fly at 125 C and 1.25 V at -40 C, and slow transistors with low capacitance at 1.62 V and -40 C regulated at -0.998 V.
+     - None needed for the output switch. It conducts from its restored gate as soon as fly falls below vneg, so fly has risen most of the way to vneg before the gate-control phase boosts the gate. A schematic run of ``pump`` at 200 uA with fast transistors and high capacitance at 1.98 V gave at most 1.21 V from gate to fly at 125 C and 1.25 V at -40 C, and slow transistors with low capacitance at 1.62 V and -40 C regulated at -0.998 V.
      - The full set of crossings, with the output-switch on-resistance printed, runs once outside CI before the corners close.

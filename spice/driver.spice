@@ -2,7 +2,7 @@
 
 .subckt driver in out vdd vss
 
-* first stage, about 3 fF of input so clkgen logic drives it directly
+* first stage, about 6 fF of input so clkgen logic drives it directly
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

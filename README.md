@@ -31,7 +31,7 @@ All figures are from the schematic (no part is drawn yet), from `signoff run sig
 | output after enable falls in regulation | -0.1 V to 0.1 V | +0.020 V | ss_cold | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0045% | ff_hot | core |
 
-The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -0.996 V) and the core (at least 13.4 pC per window at -1.0 V), all met on the schematic. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -0.996 V) the core (at least 13.4 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 2% of the mean), all met on the schematic. Two planted faults in the core are caught by the fault check. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
