@@ -26,7 +26,7 @@ All figures are from the schematic (no part is drawn yet), from `signoff run sig
 | efficiency, stretch | at least 50% | 45.5%, missed | tt | pump |
 | ripple, stretch | at most 80 mV | 67 mV | tt | pump |
 | model against transistors | at most 40 mV | not built yet | | |
-| largest gate or channel voltage in regulation | at most 1.98 V | 2.057 V, missed (1.93 V at tt) | ff_hot | pump |
+| largest gate or channel voltage in regulation | at most 1.98 V | 2.057 V, missed (1.88 V at tt) | ff_hot | pump |
 | output-switch p-well to deep n-well | at most 5.0 V | 3.93 V | ff_hot | pump |
 | output after enable falls in regulation | -0.1 V to 0.1 V | +0.020 V | ss_cold | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0045% | ff_hot | core |
