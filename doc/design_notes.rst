@@ -85,4 +85,4 @@ Saved vectors listed by the measurement
    Sourcing a generated file from .control replaced the circuit, and the output of ``shell`` was mangled. The deck now takes the list of vectors from the measurement script through backquote substitution in its ``save`` and ``write`` lines.
 
 A side that does not fire
-   At 20 uA and ff_hot every window of the pump bench's 6 us fell on one side, and the reverse-charge measurement stopped on the side with no forward charge, which voided the whole run. A side that passes no forward charge in the window has no cycle to judge, so it is left out with a note. The run still fails when neither side fires.
+   At 20 uA and ff_hot every window of the pump bench's 6 us fell on one side, and the reverse-charge measurement stopped on the side with no forward charge, which voided the whole run. A side that passes no forward charge in the window now has its reverse charge taken against the mean forward charge of the sides that fired, so its leakage reads as a tiny share and a side that conducts only backward still reads as a large one. The run still fails when neither side fires.

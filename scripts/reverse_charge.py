@@ -286,7 +286,7 @@ def reverse_shares(sides, data, start=None, stop=None):
     if not time[0] - tolerance <= start < stop <= time[-1] + tolerance:
         raise Failure(f"the window {start:.9g} s to {stop:.9g} s does not lie within the run ({time[0]:.9g} s to {time[-1]:.9g} s)")
 
-    shares = {}
+    charge = {}
     for side, devices in sides.items():
         total = np.zeros_like(time)
         for device, sign in devices:
@@ -298,12 +298,16 @@ def reverse_shares(sides, data, start=None, stop=None):
                     raise Failure(f"the vector {name} is not finite")
             # bsim4 reports id in the direction that the device conducts, so the sign of vds gives the direction
             total += sign * drain * np.where(across >= 0, 1.0, -1.0)
-        forward, reverse = charges(time, total, start, stop)
-        # a side that never fired in the window has no cycle to judge; its leakage is all backward
-        shares[side] = 100 * reverse / forward if forward > 0 else None
-    if all(share is None for share in shares.values()):
+        charge[side] = charges(time, total, start, stop)
+    fired = [forward for forward, _ in charge.values() if forward > 0]
+    if not fired:
         raise Failure(f"no forward charge passed any side between {start:g} s and {stop:g} s")
-    return shares
+
+    # a side that never fired is held to the mean forward charge of those that did, so that its leakage
+    # reads small and a side that conducts only backward still reads large
+    mean = sum(fired) / len(fired)
+    shares = {side: 100 * reverse / (forward if forward > 0 else mean) for side, (forward, reverse) in charge.items()}
+    return shares, [side for side, (forward, _) in charge.items() if not forward > 0]
 
 
 def main(argv=None):
@@ -322,17 +326,16 @@ def main(argv=None):
         if args.vectors:
             print(" ".join(name for devices in sides.values() for device, _ in devices for name in vectors(device)))
             return 0
-        shares = reverse_shares(sides, read_raw(folder / args.data), args.start, args.stop)
+        shares, silent = reverse_shares(sides, read_raw(folder / args.data), args.start, args.stop)
     except Failure as error:
         print(f"error: reverse charge: {error}", file=sys.stderr)
         return 1
 
+    for side in silent:
+        print(f"note: side {side} passed no forward charge in the window, so its reverse charge is taken against the other sides' mean")
     for side, share in shares.items():
-        if share is None:
-            print(f"note: side {side} passed no forward charge in the window, so it has no reverse share")
-        else:
-            print(f"reverse_pct_{side} = {share:.6g}")
-    print(f"reverse_pct = {max(share for share in shares.values() if share is not None):.6g}")
+        print(f"reverse_pct_{side} = {share:.6g}")
+    print(f"reverse_pct = {max(shares.values()):.6g}")
     return 0
 
 

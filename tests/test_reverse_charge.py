@@ -169,6 +169,7 @@ def cases():
     write_case("no_forward", SCHEMATIC, NEGPUMP, schematic_data([(time, -abs(value)) for time, value in SIDE_A],
                                                                 [(time, -abs(value)) for time, value in SIDE_B]))
     write_case("silent_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_A, [(time, -abs(value) / 1000) for time, value in SIDE_B]))
+    write_case("backward_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_A, [(time, -abs(value)) for time, value in SIDE_B]))
     broken = good[f"@{device(('xdut', 'xcore', 'xmoa'))}[id]"].copy()
     broken[30] = np.nan
     write_case("not_finite", SCHEMATIC, NEGPUMP, good | {f"@{device(('xdut', 'xcore', 'xmoa'))}[id]": broken})
@@ -204,16 +205,29 @@ def test_worse_side_b():
     assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_B, "reverse_pct_b": SHARE_A, "reverse_pct": SHARE_A}, rel=1e-5)
 
 
-def test_side_that_never_fired_is_left_out():
+# side b only backward: 25 pC of its forward and 1 pC of its reverse charge, all taken back, against side a's 24 pC
+BACKWARD_B = 100 * 26 / 24
+
+
+def test_side_that_never_fired_reads_its_leakage_against_the_other():
     done = run("silent_b", *WINDOW)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct": SHARE_A}, rel=1e-5)
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": BACKWARD_B / 1000,
+                                                  "reverse_pct": SHARE_A}, rel=1e-5)
     assert "side b passed no forward charge" in done.stdout
 
 
+def test_side_that_conducts_only_backward_reads_large():
+    done = run("backward_b", *WINDOW)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": BACKWARD_B,
+                                                  "reverse_pct": BACKWARD_B}, rel=1e-5)
+
+
 def test_whole_run_is_default_window():
-    shares = reverse_charge.reverse_shares(reverse_charge.output_devices(reverse_charge.Netlist.read(CASES / "known" / "run.sp")),
-                                           reverse_charge.read_raw(CASES / "known" / "reverse.raw"))
+    shares, silent = reverse_charge.reverse_shares(reverse_charge.output_devices(reverse_charge.Netlist.read(CASES / "known" / "run.sp")),
+                                                   reverse_charge.read_raw(CASES / "known" / "reverse.raw"))
+    assert silent == []
     assert shares == pytest.approx({"a": 100 * 11 / 27.5, "b": 100 * 1 / 35}, rel=1e-12)
 
 
