@@ -3,6 +3,7 @@ disrev bursts: whole windows after pauses, clock generator and core, output held
 .include ../spice/clkgen.spice
 .include ../spice/driver.spice
 .include ../spice/pumpcore.spice
+.include ../spice/clamp.spice
 
 .param tstop=2.2u
 
@@ -28,7 +29,8 @@ xdgta gta gta_in vdd 0 driver
 xdgtb gtb gtb_in vdd 0 driver
 xdgga gga gga_in vdd 0 driver
 xdggb ggb ggb_in vdd 0 driver
-xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vref vdd 0 pumpcore
+xcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg vneg vdd 0 pumpcore
+xclamp dis vneg vref vdd 0 clamp
 
 vout vneg_s 0 -1.0
 rout vneg_s vneg 1

@@ -17,9 +17,10 @@ ren en_s en 10k
 iload 0 vneg {iload}
 xdut vdd 0 vneg vref clk en negpump
 
-* regulated state: flying nodes at vss, ground-switch gates boosted low, clamp gate at vneg
+* regulated state: flying nodes at vss, ground-switch gates boosted low with their boost nodes at vss, clamp gate at vneg
 .ic v(vneg)=-1.0 v(xdut.xcore.fly_a)=0 v(xdut.xcore.fly_b)=0
-.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xcore.cg)=-1.0
+.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xclamp.cg)=-1.0
+.ic v(xdut.xcore.bg_a)=0 v(xdut.xcore.bg_b)=0
 .tran 0.5n {tstop} 0.3u
 
 .meas tran vneg_off_v find v(vneg) at={tstop-1n}

@@ -4,7 +4,7 @@ disrev pump: regulated output from the regulated state
 
 .param iload=200u
 .param tsettle=0.3u
-.param tstop={iload > 100u ? 2.3u : 6.3u}
+.param tstop={iload > 100u ? 2.8u : 7.3u}
 
 * supply, reference and clock, each through a source resistance
 vsup vdd 0 {vdd}
@@ -19,16 +19,15 @@ ren en_s en 10k
 iload 0 vneg {iload}
 xdut vdd 0 vneg vref clk en negpump
 
-* regulated state: flying nodes at vss, ground-switch gates boosted low, clamp gate at vneg
+* regulated state: flying nodes at vss, ground-switch gates boosted low with their boost nodes at vss, clamp gate at vneg
 .ic v(vneg)=-1.0 v(xdut.xcore.fly_a)=0 v(xdut.xcore.fly_b)=0
-.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xcore.cg)=-1.0
+.ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xclamp.cg)=-1.0
+.ic v(xdut.xcore.bg_a)=0 v(xdut.xcore.bg_b)=0
 .tran 0.5n {tstop} {tsettle}
 
-.meas tran vout_mean avg v(vneg) from={tsettle} to={tstop}
+* mean output, supply current and efficiency come from the post script, read between like states of the loop
 .meas tran vout_pp pp v(vneg) from={tsettle} to={tstop}
-.meas tran ivdd avg i(vsup) from={tsettle} to={tstop}
 .meas tran ripple_mv param='vout_pp*1000'
-.meas tran efficiency_pct param='100*abs(vout_mean)*iload/(vdd*abs(ivdd))'
 
 .control
 set num_threads=1

@@ -10,7 +10,19 @@ Cold operating point of the core
    The operating point that ngspice finds with only vneg held at -1.0 V leaves the flying nodes near -0.5 V and the ground-switch gates at vss, a state that the core never reaches in operation. In the pump bench the first window from that state put 2.6 V across a ground switch and forward-biased its restorer at ss_cold. The pump and disable benches now start from the regulated state, with the flying nodes at vss, the ground-switch gates at -0.55 vdd and the clamp gate at vneg, and they discard the first 0.3 us.
 
 Boost nodes lifted above vdd at ff_hot
-   The drv edge rises in about 0.13 ns at ff_hot, because its pmos charges only parasitics before the ground switch turns on. The overlap capacitance of the 120 um ground switch then couples fly into its gate and through the boost capacitor into the boost driver's output, which rose 0.19 V above vdd in the pump bench. The boost drivers were made three times stronger, which halved the overshoot. About 80 mV remains at ff_hot, where vdd itself is at the 1.98 V rating, so the row ``stress`` is still open there.
+   The drv edge rises in about 0.13 ns at ff_hot, because its pmos charges only parasitics before the ground switch turns on. The overlap capacitance of the 120 um ground switch then couples fly into its gate and through the boost capacitor into the boost driver's output, which rose 0.19 V above vdd in the pump bench. The boost drivers were made three times stronger, which halved the overshoot. An 80 um ground switch was tried next and gave 2.047 V. The drv pull-up is now 40 um instead of 80 um, which slows the drv rising edge, and the lift of the boost node by that edge fell from 77 mV to 45 mV above vdd at ff_hot and 200 uA (runs build/work/circuit/base_ff and build/work/circuit/x4). The row ``stress`` still reads 2.048 V there (run build/work/circuit/final2), because the Miller overshoot of every fast inverter output in the core reaches about 65 mV above vdd at 1.98 V. The boost-driver outputs, bo and bg, and the driver outputs at the core pins (gta_in reaches 2.040 V) all do so, so ``stress`` and ``disable_stress`` stay open.
+
+Output-switch p-well lagging a falling fly edge
+   In regulation at ff_hot and 200 uA, the pump bench showed fly 0.39 V below the output-switch p-well at the start of every window, because the 4 um well switches could not follow the 0.2 ns edge. At 125 C the kit's diode model passes more than 1 uA through the output-switch source junction at that bias. The p-well and n-well switches are now 16 um, which gives 0.29 V (run build/work/circuit/final2).
+
+Empty ground-switch boost capacitor at a cold start
+   In the startup bench the ground-switch gate starts at vss with its boost capacitor empty, so the first gga edge lifts the gate about 0.65 vdd above vss. The 1 um restorer could not return it before drv fell, and the gate stood 2.08 V above fly at tt and 2.34 V with ss transistors at 1.98 V and -40 C. With an 8 um restorer the start-up peak is 1.89 V at tt, 1.96 V at ss_cold and 2.08 V with ss transistors at 1.98 V and -40 C (runs build/work/circuit/final and build/work/circuit/cross_startup). The first lift still forward-biases the restorer drain into the switch's n-well by 0.67 V to 0.77 V. This needs the boost capacitors charged before the first window and is open.
+
+Output above vss before the first window
+   The clamp lets go of vneg at enable, but the comparator holds off the first request for its start-up hold of about 0.4 us. In the startup bench the load lifts vneg to +0.13 V to +0.26 V in that time, so the first windows lift fly to vdd plus vneg and couple the ground-switch boost node up to 2.09 V at ff_hot. This is open. A clamp released later than enable, or a shorter hold, would remove it. A clamp whose ck bottom plate fell slowly was tried and dropped, because its weakly held bottom plate was pulled below vss by the output and put 2.06 V across the buffer.
+
+Window open at the operating point
+   At ss and ff the operating point of the startup bench leaves a side b window open with enable low, and it closes at the first clock edge, 10 ns into the run, with the flying capacitor empty. The output-switch restorer is forward-biased by 0.79 V at ss_cold, 0.80 V at ff_hot and 0.93 V with ss transistors at 1.98 V and -40 C, and the ground-switch boost node reaches 2.09 V at ff_hot. This is open, and it needs the clock generator to block every window while enable is low.
 
 Output clamp undone by its own pull-down
    The first clamp held its gate at vneg through an nmos whose gate sat at vss. When enable fell in regulation in the disable bench, the capacitor from the disable edge lifted the clamp gate, but that pull-down still had 1 V of drive and returned the gate to vneg within 40 ns, so vneg drifted up under the load to +0.36 V. The pull-down gate now has a small capacitor from the disable edge of its own, which takes it about 0.33 vdd below vss while vneg is still low, and a weak pmos restores it only while vneg is below vss.
@@ -20,6 +32,15 @@ Clamp keeper too weak at ss_cold
 
 Floating keeper node
    The node between the two keeper pmos was left with no capacitance of its own, and ngspice took it to -24 V on the disable edge in the disable bench. A 4 um square MiM to vss holds it.
+
+Output clamp
+------------
+
+Keeper too weak for 200 uA at ss_cold
+   After enable fell under 200 uA, the disable bench peaked at +0.34 V at ss_cold and +0.33 V with slow transistors and low passives at 1.62 V and -40 C, about 1.6 us later. The keeper cascode, 0.42 um wide, sat near its threshold at -40 C and lifted the clamp gate at only 0.16 V/us. A low-threshold cascode was tried, but at ff_hot it leaked the node between the keepers to 0.06 V below vss and put 2.05 V across the keeper switch. A cascode gated by gf in a well of its own was forward-biased at the disable edge. The keeper devices are now standard 16 um pmos, and the peak is 7.5 mV in both cases (runs build/work/circuit/final and build/work/circuit/cross).
+
+Clamp gate kicked below its well at enable
+   The 1.25 pF ck moved the clamp gate by 0.95 vdd, so an enable edge took it from vref to -0.68 V at 1.98 V, and the startup bench showed the pull-down drain forward-biased into the clamp p-well by 0.69 V with ss transistors at -40 C and 0.46 V at ff_hot. ck is now 12 um square, about 0.3 pF, which moves the gate by about 0.8 vdd and leaves it no lower than -0.38 V. The pull-down drain is still forward-biased by 0.55 V with ss transistors at 1.98 V and -40 C, and at a cold start the enable edge lifts gf about 0.6 V above vss, which forward-biases the drain of its restoring pmos by 0.53 V to 0.65 V. Both are open.
 
 Clock generator
 ---------------
@@ -65,6 +86,12 @@ Ramp rate of the threshold bench
 
 Benches and measurement
 -----------------------
+
+Efficiency read over a fixed window
+   The pump bench averaged over a fixed 2 us, and between its two ends the output capacitor can hold up to a packet and a half more or less, which moves the efficiency by up to 3 points. At tt and 200 uA it printed 45.5% on the nominal run and 47.8% to 49.5% on the mismatch samples (run build/work/circuit/base). The post script now reads the mean output, supply current and efficiency between the first and last rising edges of req, which gave 48.1% on the same circuit (run build/work/circuit/s0), and it fails a run with fewer than 10 whole cycles at 200 uA or 4 at 20 uA. At ss_cold and 200 uA the 2 us window held exactly 10 cycles, because up to three windows fire per crossing, so the 200 uA window is now 2.5 us. At ss_cold and 20 uA, four of ten mismatch samples fire two windows per crossing and held 4 or 5 cycles in 6 us, so the 20 uA window is now 7 us.
+
+Ground-switch gate state at the start of the pump bench
+   The pump bench set both ground-switch gates to -0.55 vdd, but at ff_hot the operating point of the clock generator has side b's gga high, so its boost node stood at vdd and the gate fell to -1.9 V when that phase ended. At 20 uA side b did not fire before 0.85 us, and once the restorer was widened its first window returned the gate to vss fast enough to lift the boost node to 2.057 V. The pump and disable benches now also set both boost nodes to vss.
 
 Second transient in batch mode
    A deck whose .control section ends with ``write`` ran its transient a second time after the section, and the second pass reported every ``param`` measure as failed, which voided the run. Every deck now ends its .control section with ``quit``.

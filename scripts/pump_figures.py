@@ -7,17 +7,23 @@ from pathlib import Path
 
 import numpy as np
 
-from reverse_charge import DECK, MOS, Failure, Netlist, read_raw
+from reverse_charge import DECK, MOS, SUFFIXES, Failure, Netlist, read_raw
 
 CORE = "pumpcore"
+CLAMP = "clamp"
 COMPARATOR = "comparator"
 DATA = "figures.raw"
 WINDOW_PINS = ("pha_in", "phb_in")
+OUTPUT_PORT = "vneg_a"
 SUPPLY_PORT = "vdd"
 GROUND_PORT = "vss"
+LOAD = "iload"
 
 # a window's recharge has settled this long after its phase falls
 SETTLE = 50e-9
+
+# least whole regulation cycles between like states, by load current
+CYCLES = {"200u": 10, "20u": 4}
 
 
 class Place:
@@ -48,13 +54,13 @@ class Place:
     def devices(self):
         for name, *nodes, model in self.elements:
             if name[0] == "x" and MOS.fullmatch(model) and len(nodes) == 4:
-                yield name, model, [self.net(node) for node in nodes]
+                yield f"{self.path[-1]}.{name}", model, [self.net(node) for node in nodes]
 
 
 def required(netlist):
     core = Place(netlist, CORE)
-    names = {net for _, _, nets in core.devices() for net in nets}
-    names |= {core.net(pin) for pin in WINDOW_PINS}
+    names = {net for cell in (core, Place(netlist, CLAMP)) for _, _, nets in cell.devices() for net in nets}
+    names |= {core.net(pin) for pin in (*WINDOW_PINS, OUTPUT_PORT, SUPPLY_PORT)}
     names.add(Place(netlist, COMPARATOR).net("req"))
     names.discard("0")
     return sorted(names)
@@ -93,6 +99,48 @@ def windows_per_crossing(time, request, phases, level):
     return len(starts) / len(requests), int(counts.max())
 
 
+def like_states(time, request, level, least):
+    """First and last rising edge of the request, and the whole regulation cycles between them."""
+    edges = rising(time, request, level)
+    cycles = max(len(edges) - 1, 0)
+    if cycles < max(least, 1):
+        raise Failure(f"the run holds {cycles} whole regulation cycles, against at least {least}")
+    return edges[0], edges[-1], cycles
+
+
+def average(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate((np.interp([start], time, values), values[inside], np.interp([stop], time, values)))
+    return float(np.sum((samples[:-1] + samples[1:]) / 2 * np.diff(points)) / (stop - start))
+
+
+def loop_means(time, start, stop, output, supply, drawn, load):
+    """Mean output, supply current and efficiency between two like states of the loop."""
+    power_in = average(time, supply * drawn, start, stop)
+    if not power_in > 0:
+        raise Failure("the supply delivered no power between the like states")
+    power_out = average(time, -output * load, start, stop)
+    return {"vout_mean": average(time, output, start, stop), "ivdd": -average(time, drawn, start, stop),
+            "efficiency_pct": 100 * power_out / power_in}
+
+
+def amperes(text):
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumk])?a?", text.strip().lower())
+    if not match:
+        raise Failure(f"{text!r} is not a current")
+    return float(match[1] + (match[2] or "")) * SUFFIXES.get(match[3], 1)
+
+
+def least_cycles(load, table):
+    """Least cycle count of the entry whose load lies within 5% of the run's mean load current."""
+    for text, count in table.items():
+        nominal = amperes(text)
+        if abs(load - nominal) <= 0.05 * abs(nominal):
+            return count
+    raise Failure(f"no least cycle count is set for a load of {load * 1e6:.4g} uA")
+
+
 def idle_current(time, supply, phases, level):
     """Mean supply current over the stretches with no window for at least SETTLE."""
     busy = np.zeros_like(time, dtype=bool)
@@ -112,8 +160,8 @@ def idle_current(time, supply, phases, level):
     return charge / span, span
 
 
-def stress(core, data):
-    """Largest voltage across the gate or the channel of any core transistor, largest reverse voltage on a body
+def stress(cells, data):
+    """Largest voltage across the gate or the channel of any transistor of the cells, largest reverse voltage on a body
     junction, largest forward bias of a body diode, and the largest voltage across an isolated p-well junction."""
     peaks = {"stress": (0.0, ""), "junction": (0.0, ""), "forward": (-np.inf, "")}
     wells = set()
@@ -122,7 +170,8 @@ def stress(core, data):
         if value > peaks[kind][0]:
             peaks[kind] = (value, name)
 
-    for name, model, nets in core.devices():
+    devices = [(cell, name, model, nets) for cell in cells for name, model, nets in cell.devices()]
+    for cell, name, model, nets in devices:
         drain, gate, source, body = (column(data, net) for net in nets)
         for first, second in ((gate, drain), (gate, source), (gate, body), (drain, source)):
             keep("stress", float(np.max(np.abs(first - second))), name)
@@ -131,35 +180,53 @@ def stress(core, data):
         for terminal in (drain, source):
             keep("forward", float(np.max(sign * (body - terminal))), name)
             keep("junction", float(np.max(sign * (terminal - body))), name)
-        if "nfet" in model and nets[3] != core.net(GROUND_PORT):
+        if "nfet" in model and nets[3] != cell.net(GROUND_PORT):
             wells.add(nets[3])
-    supply = column(data, core.net(SUPPLY_PORT))
+    supply = column(data, cells[0].net(SUPPLY_PORT))
     well = max((float(np.max(supply - column(data, net))) for net in wells), default=0.0)
     return peaks, well
 
 
+def cycle_table(entries):
+    table = {}
+    for entry in entries:
+        load, _, count = entry.partition("=")
+        amperes(load)
+        if not count.strip().isdigit():
+            raise Failure(f"{entry!r} is not a load and a cycle count, such as 200u=10")
+        table[load] = int(count)
+    return table
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Windows per crossing, idle supply current and device stress of a pump run.")
+    parser = argparse.ArgumentParser(description="Loop means between like states, windows per crossing, idle supply current and device stress of a pump run.")
     parser.add_argument("--vectors", action="store_true", help="print the voltages that the deck must write, then stop")
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR, else the working folder)")
     parser.add_argument("--data", default=DATA, help=f"raw file that the deck wrote (default {DATA})")
     parser.add_argument("--supply", default="vsup", help="the bench's supply source, whose current is saved")
+    parser.add_argument("--load", default=LOAD, help=f"the bench's load current source (default {LOAD})")
+    parser.add_argument("--cycles", action="append", metavar="LOAD=COUNT",
+                        help="least whole regulation cycles at a load current, for example 200u=10 (default "
+                             + ", ".join(f"{load}={count}" for load, count in CYCLES.items()) + ")")
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
     parser.add_argument("--no-loop", action="store_true", help="leave out the figures of the regulation loop")
     args = parser.parse_args(argv)
     folder = args.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    load_vector = f"@{args.load.lower()}[current]"
 
     try:
+        table = cycle_table(args.cycles) if args.cycles else CYCLES
         netlist = Netlist.read(folder / DECK)
         if args.vectors:
             names = required(netlist)
-            print(" ".join(f"v({name})" for name in names) + f" i({args.supply})")
+            print(" ".join(f"v({name})" for name in names) + f" i({args.supply}) {load_vector}")
             return 0
         data = read_raw(folder / args.data)
         core = Place(netlist, CORE)
         time = data["time"]
-        level = float(np.median(column(data, core.net(SUPPLY_PORT)))) / 2
-        peaks, well = stress(core, data)
+        supply = column(data, core.net(SUPPLY_PORT))
+        level = float(np.median(supply)) / 2
+        peaks, well = stress([core, Place(netlist, CLAMP)], data)
         figures = {f"{kind}_v": value for kind, (value, _) in peaks.items()} | {"stress_pwdnw_v": well}
         notes = [f"largest {kind} at {where}" for kind, (_, where) in peaks.items()]
         if not args.no_loop:
@@ -169,7 +236,15 @@ def main(argv=None):
             figures |= {"windows_per_crossing": mean, "windows_per_crossing_max": most}
             if args.supply.lower() not in data:
                 raise Failure(f"the data has no current of {args.supply}")
-            idle, span = idle_current(time, -data[args.supply.lower()], phases, level)
+            drawn = -column(data, args.supply.lower())
+            if load_vector not in data:
+                raise Failure(f"the data has no current of {args.load}")
+            load = column(data, load_vector)
+            start, stop, cycles = like_states(time, request, level, least_cycles(float(np.mean(load)), table))
+            figures |= loop_means(time, start, stop, column(data, core.net(OUTPUT_PORT)), supply, drawn, load)
+            figures["cycles"] = cycles
+            notes.append(f"loop means over {cycles} cycles from {start * 1e6:.4f} us to {stop * 1e6:.4f} us")
+            idle, span = idle_current(time, drawn, phases, level)
             if idle is None:
                 notes.append("no idle stretch in this run, so idle_ua is not measured")
             else:

@@ -11,8 +11,9 @@ xdrvgtb gtb gtb_in vdd vss driver
 xdrvgga gga gga_in vdd vss driver
 xdrvggb ggb ggb_in vdd vss driver
 
-* pump core; both output switches meet on vneg here
-xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vref vdd vss pumpcore
+* pump core and output clamp; both output switches meet on vneg here
+xcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg vneg vdd vss pumpcore
+xclamp dis vneg vref vdd vss clamp
 xoutcap vneg vss outcap
 
 * regulation loop

@@ -1,10 +1,11 @@
 * cross-coupled negative pump core, sides a and b mirrored
 
-.subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg_a vneg_b vref vdd vss
+.subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg_a vneg_b vdd vss
 
 * side a: final stage to the flying capacitor bottom plate
-* nmos carries the transfer current at about 30 ohm, pmos recharges at about 50 ohm
-xmdpa drv_a pha_in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* nmos carries the transfer current at about 30 ohm, pmos recharges at about 100 ohm
+* the pmos is 40 um and not 80 um because its faster rising edge lifted the ground-switch boost node above vdd
+xmdpa drv_a pha_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmdna drv_a pha_in vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * flying capacitor, 20 pF, bottom plate on drv
@@ -13,9 +14,9 @@ xcflya fly_a drv_a sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * output switch in its own p-well; 100 um moves about 96% of the full packet in the core bench's 15 ns on-time at ss_cold
 xmoa vneg_a mo_a fly_a pw_a sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
-* p-well to the lower of fly and vneg; 4 um follows a 0.2 ns fly edge within about 0.4 V
-xmbfa pw_a vneg_a fly_a pw_a sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbva pw_a fly_a vneg_a pw_a sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* p-well to the lower of fly and vneg; 16 um keeps it within 0.3 V of a falling fly edge at ff_hot
+xmbfa pw_a vneg_a fly_a pw_a sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbva pw_a fly_a vneg_a pw_a sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * gate restored to vneg while fly sits above vneg; minimum size, it only holds the gate node
 xmora mo_a fly_a vneg_a pw_a sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,11 +35,12 @@ xmon2a bo_a gti_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.
 xmga fly_a ng_a vss nw_a sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * n-well to the higher of fly and vss, sized like the p-well switches
-xmwfa nw_a vss fly_a nw_a sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmwva nw_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwfa nw_a vss fly_a nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmwva nw_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* gate restored to vss while fly sits below vss; minimum size, it only holds the gate node
-xmgra ng_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate restored to vss while fly sits below vss; 8 um clears the first window after a cold start,
+* whose boost capacitor starts empty and lifts the gate about 0.6 vdd above vss
+xmgra ng_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
 xcbga ng_a bg_a sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
@@ -57,8 +59,9 @@ cest_nwa nw_a vss 0.05p
 cest_flya fly_a vss 0.05p
 
 * side b: final stage to the flying capacitor bottom plate
-* nmos carries the transfer current at about 30 ohm, pmos recharges at about 50 ohm
-xmdpb drv_b phb_in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* nmos carries the transfer current at about 30 ohm, pmos recharges at about 100 ohm
+* the pmos is 40 um and not 80 um because its faster rising edge lifted the ground-switch boost node above vdd
+xmdpb drv_b phb_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmdnb drv_b phb_in vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * flying capacitor, 20 pF, bottom plate on drv
@@ -67,9 +70,9 @@ xcflyb fly_b drv_b sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * output switch in its own p-well; 100 um moves about 96% of the full packet in the core bench's 15 ns on-time at ss_cold
 xmob vneg_b mo_b fly_b pw_b sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
-* p-well to the lower of fly and vneg; 4 um follows a 0.2 ns fly edge within about 0.4 V
-xmbfb pw_b vneg_b fly_b pw_b sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbvb pw_b fly_b vneg_b pw_b sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* p-well to the lower of fly and vneg; 16 um keeps it within 0.3 V of a falling fly edge at ff_hot
+xmbfb pw_b vneg_b fly_b pw_b sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbvb pw_b fly_b vneg_b pw_b sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * gate restored to vneg while fly sits above vneg; minimum size, it only holds the gate node
 xmorb mo_b fly_b vneg_b pw_b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,11 +91,12 @@ xmon2b bo_b gti_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.
 xmgb fly_b ng_b vss nw_b sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * n-well to the higher of fly and vss, sized like the p-well switches
-xmwfb nw_b vss fly_b nw_b sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmwvb nw_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwfb nw_b vss fly_b nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmwvb nw_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* gate restored to vss while fly sits below vss; minimum size, it only holds the gate node
-xmgrb ng_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate restored to vss while fly sits below vss; 8 um clears the first window after a cold start,
+* whose boost capacitor starts empty and lifts the gate about 0.6 vdd above vss
+xmgrb ng_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
 xcbgb ng_b bg_b sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
@@ -109,41 +113,5 @@ cest_drvb drv_b vss 0.2p
 cest_pwb pw_b vdd 0.08p
 cest_nwb nw_b vss 0.05p
 cest_flyb fly_b vss 0.05p
-
-* output clamp: enable edges move its gate through ck, so the gate stays within vdd of vneg
-* buffers for the enable edge; the second drives ck, 1.25 pF
-xmcp1 disb dis vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn1 disb dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcp2 disd disb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmcn2 disd disb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* ck is over ten times the clamp gate, so a disable edge lifts the gate by about 0.95 vdd
-xck cg disd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* clamp in its own p-well at the lower of vneg and vss, with 2 um well switches
-* 40 um holds 200 uA within 20 mV of vss with the gate at vref at ss_cold
-xmcl vneg_a cg vss pwc sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmcbv pwc vss vneg_a pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcbs pwc vneg_a vss pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* clamp gate held at vneg while enabled
-* 2 um long so that it cannot undo the disable boost before vneg is back
-xmpd cg gf vneg_a pwc sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* disable edge drops gf about 0.33 vdd through cf, which turns the pull-down off while vneg is still low
-* gf returns to vss through a weak pmos, 8 um long, that conducts only while vneg is below vss
-* cf against cfl sets the 0.33 ratio
-xcf gf disb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcfl gf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmfr gf vneg_a vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* weak keeper to vref while disabled, cascoded so that no pmos sees vref - vneg
-* vref rather than vdd keeps the disabled gate near 1.2 V at every corner
-xmku kp disb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkc cg vss kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* holds the node between the keepers, which ngspice otherwise drives far outside the rails
-xckp kp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* clamp p-well to deep n-well, estimate
-cest_pwc pwc vdd 0.03p
 
 .ends pumpcore

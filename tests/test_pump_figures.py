@@ -63,6 +63,75 @@ def test_windows_per_crossing_without_request_fails():
         pump_figures.windows_per_crossing(TIME, pulses(), [pulses((10, 20)), pulses()], LEVEL)
 
 
+# loop means between like states
+
+PERIOD = 150
+
+
+def sawtooth(edges, low, high):
+    """Output that a window drops to low at each request edge and the load lifts towards high."""
+    phase = (TIME / NS - edges[0]) % PERIOD
+    return low + (high - low) * phase / PERIOD
+
+
+def regulated(low=-1.04, high=-1.00):
+    edges = (100, 250, 400, 550, 700, 850)
+    request = pulses(*[(edge, edge + 30) for edge in edges])
+    drawn = pulses(*[(edge, edge + 20) for edge in edges]) / HIGH * 2e-3
+    return request, sawtooth(edges, low, high), drawn
+
+
+def test_loop_means_between_like_states_give_the_known_answer():
+    request, output, drawn = regulated()
+    supply = np.full_like(TIME, HIGH)
+    load = np.full_like(TIME, 200e-6)
+    start, stop, cycles = pump_figures.like_states(TIME, request, LEVEL, 5)
+    assert cycles == 5 and stop - start == pytest.approx(5 * PERIOD * NS)
+
+    # one period of samples holds the exact means of the periodic signals
+    period = (TIME >= 100 * NS) & (TIME < 250 * NS)
+    vout = np.mean(output[period])
+    current = 20e-9 * 2e-3 / (PERIOD * NS)
+    means = pump_figures.loop_means(TIME, start, stop, output, supply, drawn, load)
+    assert means["vout_mean"] == pytest.approx(vout, abs=1e-9)
+    assert means["ivdd"] == pytest.approx(-current, rel=1e-9)
+    assert means["efficiency_pct"] == pytest.approx(100 * -vout * 200e-6 / (HIGH * current), rel=1e-9)
+
+    # the whole run holds a sixth window without its cycle, which a fixed window counts
+    fixed = pump_figures.loop_means(TIME, TIME[0], TIME[-1], output, supply, drawn, load)
+    assert abs(fixed["efficiency_pct"] - means["efficiency_pct"]) > 3
+
+
+def test_loop_means_over_unequal_cycles_in_either_order():
+    # one cycle of two windows among cycles of one, first and then last
+    for double in (100, 700):
+        request, output, drawn = regulated()
+        drawn[(TIME >= (double + 40) * NS) & (TIME < (double + 60) * NS)] = 2e-3
+        start, stop, cycles = pump_figures.like_states(TIME, request, LEVEL, 5)
+        means = pump_figures.loop_means(TIME, start, stop, output, np.full_like(TIME, HIGH), drawn, np.full_like(TIME, 200e-6))
+        assert cycles == 5
+        assert means["ivdd"] == pytest.approx(-(6 * 20e-9 * 2e-3) / (5 * PERIOD * NS), rel=1e-9)
+
+
+def test_like_states_with_too_few_cycles_fail():
+    request, _, _ = regulated()
+    with pytest.raises(Failure, match="5 whole regulation cycles, against at least 6"):
+        pump_figures.like_states(TIME, request, LEVEL, 6)
+    with pytest.raises(Failure, match="0 whole regulation cycles"):
+        pump_figures.like_states(TIME, pulses((100, 130)), LEVEL, 1)
+
+
+def test_least_cycles_by_load():
+    assert pump_figures.least_cycles(200e-6, pump_figures.CYCLES) == 10
+    assert pump_figures.least_cycles(20.4e-6, pump_figures.CYCLES) == 4
+    with pytest.raises(Failure, match="no least cycle count"):
+        pump_figures.least_cycles(100e-6, pump_figures.CYCLES)
+    with pytest.raises(Failure, match="not a load and a cycle count"):
+        pump_figures.cycle_table(["200u"])
+    with pytest.raises(Failure, match="not a current"):
+        pump_figures.cycle_table(["200 uA=10"])
+
+
 # idle current
 
 def test_idle_current_leaves_out_windows_and_their_recharge():
@@ -92,16 +161,20 @@ def test_idle_current_with_no_idle_stretch_is_none():
 # stress
 
 CORE = """\
-.subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg_a vneg_b vdd vss
+.subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg_a vneg_b vdd vss
 xmoa vneg_a mo_a fly_a pw_a sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmga fly_a ng_a vss nw_a sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfly fly_a drv_a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends pumpcore
+.subckt clamp dis vneg vref vdd vss
+xmcl vneg cg vss pwc sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clamp
 """
 
 TOP = """\
 .subckt negpump vdd vss vneg vref clk en
-xcore pha_in phb_in gta_in gtb_in gga_in ggb_in dis vneg vneg vdd vss pumpcore
+xcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg vneg vdd vss pumpcore
+xclamp dis vneg vref vdd vss clamp
 xcomparator fb vref en req vdd vss comparator
 .ends negpump
 .subckt comparator fb vref en req vdd vss
@@ -113,7 +186,8 @@ xdut vdd 0 vneg vref clk en negpump
 def nodes(mo=0.0, ng=0.0):
     data = {"time": TIME, "vdd": np.full_like(TIME, 1.8), "vneg": np.full_like(TIME, -1.0), "xdut.xcore.mo_a": np.full_like(TIME, -1.0),
             "xdut.xcore.fly_a": np.where(TIME < 500 * NS, 0.8, -1.8), "xdut.xcore.pw_a": np.full_like(TIME, -1.0),
-            "xdut.xcore.ng_a": np.full_like(TIME, 0.0), "xdut.xcore.nw_a": np.full_like(TIME, 0.8)}
+            "xdut.xcore.ng_a": np.full_like(TIME, 0.0), "xdut.xcore.nw_a": np.full_like(TIME, 0.8),
+            "xdut.xclamp.cg": np.full_like(TIME, -1.0), "xdut.xclamp.pwc": np.full_like(TIME, -1.0)}
     data["xdut.xcore.pw_a"] = np.minimum(data["xdut.xcore.fly_a"], -1.0)
     data["xdut.xcore.nw_a"] = np.maximum(data["xdut.xcore.fly_a"], 0.0)
     data["xdut.xcore.mo_a"] = data["xdut.xcore.mo_a"] + mo * (TIME > 600 * NS)
@@ -121,9 +195,14 @@ def nodes(mo=0.0, ng=0.0):
     return data
 
 
-def place():
+def places():
     from reverse_charge import Netlist
-    return pump_figures.Place(Netlist(line.lower() for line in (CORE + TOP).splitlines() if line and line[0] != "*"), "pumpcore")
+    netlist = Netlist(line.lower() for line in (CORE + TOP).splitlines() if line and line[0] != "*")
+    return [pump_figures.Place(netlist, cell) for cell in ("pumpcore", "clamp")]
+
+
+def place():
+    return places()[0]
 
 
 def test_place_names_nets_as_saved():
@@ -137,19 +216,19 @@ def test_place_names_nets_as_saved():
 def test_stress_picks_the_worse_device_in_either_order():
     core = place()
     # without either, 1.8 V from vneg to fly at 0.8 V
-    assert pump_figures.stress(core, nodes())[0]["stress"] == (pytest.approx(1.8), "xmoa")
+    assert pump_figures.stress(places(), nodes())[0]["stress"] == (pytest.approx(1.8), "xcore.xmoa")
     # output switch gate at +0.2 V against fly at -1.8 V
-    worst, where = pump_figures.stress(core, nodes(mo=1.2, ng=1.0))[0]["stress"]
-    assert worst == pytest.approx(2.0) and where == "xmoa"
+    worst, where = pump_figures.stress(places(), nodes(mo=1.2, ng=1.0))[0]["stress"]
+    assert worst == pytest.approx(2.0) and where == "xcore.xmoa"
     # ground switch gate at -1.3 V against fly at 0.8 V
-    worst, where = pump_figures.stress(core, nodes(mo=0.5, ng=1.3))[0]["stress"]
-    assert worst == pytest.approx(2.1) and where == "xmga"
-    worst, where = pump_figures.stress(core, nodes(mo=1.4, ng=1.3))[0]["stress"]
-    assert worst == pytest.approx(2.2) and where == "xmoa"
+    worst, where = pump_figures.stress(places(), nodes(mo=0.5, ng=1.3))[0]["stress"]
+    assert worst == pytest.approx(2.1) and where == "xcore.xmga"
+    worst, where = pump_figures.stress(places(), nodes(mo=1.4, ng=1.3))[0]["stress"]
+    assert worst == pytest.approx(2.2) and where == "xcore.xmoa"
 
 
 def test_stress_of_the_well_junction_against_vdd():
-    peaks, well = pump_figures.stress(place(), nodes())
+    peaks, well = pump_figures.stress(places(), nodes())
     assert well == pytest.approx(3.6)
     assert peaks["forward"][0] == pytest.approx(0.0)
     # the ground switch drain at -1.8 V against its n-well at 0 V, and fly against the output-switch p-well
@@ -159,42 +238,57 @@ def test_stress_of_the_well_junction_against_vdd():
 def test_junction_stress_is_not_gate_stress():
     data = nodes()
     data["xdut.xcore.nw_a"] = np.full_like(TIME, 1.8)
-    peaks, _ = pump_figures.stress(place(), data)
-    assert peaks["junction"] == (pytest.approx(3.6), "xmga")
+    peaks, _ = pump_figures.stress(places(), data)
+    assert peaks["junction"] == (pytest.approx(3.6), "xcore.xmga")
     assert peaks["stress"][0] == pytest.approx(1.8)
 
 
 def test_forward_bias_of_a_body_diode_in_either_kind():
     data = nodes()
     data["xdut.xcore.pw_a"] = data["xdut.xcore.pw_a"] + 0.3 * (TIME > 800 * NS)
-    assert pump_figures.stress(place(), data)[0]["forward"] == (pytest.approx(0.3), "xmoa")
+    assert pump_figures.stress(places(), data)[0]["forward"] == (pytest.approx(0.3), "xcore.xmoa")
     data = nodes()
     data["xdut.xcore.nw_a"] = data["xdut.xcore.nw_a"] - 0.4 * (TIME < 100 * NS)
-    assert pump_figures.stress(place(), data)[0]["forward"] == (pytest.approx(0.4), "xmga")
+    assert pump_figures.stress(places(), data)[0]["forward"] == (pytest.approx(0.4), "xcore.xmga")
+
+
+def test_forward_bias_picks_the_worse_cell_in_either_order():
+    for core, clamp in ((0.3, 0.5), (0.5, 0.3)):
+        data = nodes()
+        data["xdut.xcore.pw_a"] = data["xdut.xcore.pw_a"] + core * (TIME > 800 * NS)
+        data["xdut.xclamp.pwc"] = np.full_like(TIME, -1.0 + clamp)
+        worst, where = pump_figures.stress(places(), data)[0]["forward"]
+        assert worst == pytest.approx(max(core, clamp))
+        assert where == ("xclamp.xmcl" if clamp > core else "xcore.xmoa")
 
 
 def test_stress_without_a_node_fails():
     data = nodes()
     del data["xdut.xcore.ng_a"]
     with pytest.raises(Failure, match="ng_a"):
-        pump_figures.stress(place(), data)
+        pump_figures.stress(places(), data)
 
 
 def test_stress_with_a_nan_fails():
     data = nodes()
     data["xdut.xcore.mo_a"][10] = np.nan
     with pytest.raises(Failure, match="not finite"):
-        pump_figures.stress(place(), data)
+        pump_figures.stress(places(), data)
 
 
 # whole script on a run folder
+
+def saved(name):
+    if name == "time":
+        return name
+    return f"i({name})" if name == "vsup" or name.startswith("@") else f"v({name})"
+
 
 def write_raw(path, data):
     names = list(data)
     header = [f"Title: generated by {GENERATOR}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {len(TIME)}", "Variables:"]
-    header += [f"\t{number}\t{'time' if name == 'time' else ('i(' + name + ')' if name == 'vsup' else 'v(' + name + ')')}\tx"
-               for number, name in enumerate(names)]
+    header += [f"\t{number}\t{saved(name)}\tx" for number, name in enumerate(names)]
     table = np.column_stack([data[name] for name in names])
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
@@ -212,20 +306,27 @@ def run_folder(name, data):
 
 def loop_data():
     data = nodes()
-    data["xdut.pha_in"] = pulses((110, 120), (410, 420))
-    data["xdut.phb_in"] = pulses((140, 150))
-    data["xdut.req"] = pulses((100, 130), (400, 415))
-    data["vsup"] = -np.full_like(TIME, 12e-6)
+    request, output, _ = regulated(-1.00, -0.96)
+    data["xdut.pha_in"] = pulses((110, 120), (260, 270), (560, 570), (710, 720), (860, 870))
+    data["xdut.phb_in"] = pulses((140, 150), (410, 420))
+    data["xdut.req"] = request
+    data["vneg"] = output
+    data["vsup"] = -np.full_like(TIME, 400e-6)
+    data["@iload[current]"] = np.full_like(TIME, 200e-6)
     return data
 
 
 def test_main_prints_every_figure(capsys):
     folder = run_folder("loop", loop_data())
-    assert pump_figures.main(["--dir", str(folder)]) == 0
+    assert pump_figures.main(["--dir", str(folder), "--cycles", "200u=5"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["windows_per_crossing"]) == pytest.approx(1.5)
+    assert float(printed["windows_per_crossing"]) == pytest.approx(7 / 6, rel=1e-5)
     assert float(printed["windows_per_crossing_max"]) == 2
-    assert float(printed["idle_ua"]) == pytest.approx(12.0)
+    assert float(printed["idle_ua"]) == pytest.approx(400.0)
+    assert float(printed["cycles"]) == 5
+    assert float(printed["ivdd"]) == pytest.approx(-400e-6)
+    assert float(printed["vout_mean"]) == pytest.approx(-0.98, abs=1e-3)
+    assert float(printed["efficiency_pct"]) == pytest.approx(100 * 0.98 * 200 / (1.8 * 400), rel=1e-3)
     assert float(printed["stress_v"]) == pytest.approx(1.8)
     assert float(printed["stress_pwdnw_v"]) == pytest.approx(3.6)
 
@@ -243,13 +344,16 @@ def test_main_lists_the_vectors_to_save(capsys):
     assert pump_figures.main(["--dir", str(folder), "--vectors"]) == 0
     names = capsys.readouterr().out.split()
     assert "v(xdut.xcore.fly_a)" in names and "v(xdut.req)" in names and "v(xdut.pha_in)" in names
-    assert "i(vsup)" in names and "v(0)" not in names
+    assert "v(xdut.xclamp.cg)" in names and "v(vneg)" in names
+    assert "i(vsup)" in names and "@iload[current]" in names and "v(0)" not in names
 
 
 @pytest.mark.parametrize("name, damage, message", [
     ("missing", None, "missing"),
     ("garbled", b"Title: x\nNo. Variables: nine\n", "garbled"),
     ("no_supply", "vsup", "current of vsup"),
+    ("no_load", "@iload[current]", "current of iload"),
+    ("no_output", "vneg", "voltage of vneg"),
 ])
 def test_main_fails_on_bad_input(capsys, name, damage, message):
     folder = run_folder(name, None if damage is None else loop_data())
@@ -259,6 +363,6 @@ def test_main_fails_on_bad_input(capsys, name, damage, message):
         data = loop_data()
         del data[damage]
         write_raw(folder / "figures.raw", data)
-    assert pump_figures.main(["--dir", str(folder)]) == 1
+    assert pump_figures.main(["--dir", str(folder), "--cycles", "200u=5"]) == 1
     captured = capsys.readouterr()
     assert message in captured.err and " = " not in captured.out

@@ -1,0 +1,42 @@
+* output clamp: enable edges move its gate through ck, so the gate stays within vdd of vneg
+
+.subckt clamp dis vneg vref vdd vss
+
+* buffers for the enable edge; the second drives ck, 0.3 pF
+xmcp1 disb dis vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1 disb dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp2 disd disb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmcn2 disd disb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* ck is about four times the rest of the gate node, so an enable edge moves the gate by about 0.8 vdd
+* and leaves it under 0.4 V below vss, where a larger ck forward-biased the pull-down drain into pwc
+xck cg disd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* clamp in its own p-well at the lower of vneg and vss, with 2 um well switches
+* 40 um holds 200 uA within 20 mV of vss with the gate at vref at ss_cold
+xmcl vneg cg vss pwc sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmcbv pwc vss vneg pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcbs pwc vneg vss pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp gate held at vneg while enabled
+* 2 um long so that it cannot undo the disable boost before vneg is back
+xmpd cg gf vneg pwc sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* disable edge drops gf about 0.33 vdd through cf, which turns the pull-down off while vneg is still low
+* gf returns to vss through a weak pmos, 8 um long, that conducts only while vneg is below vss
+* cf against cfl sets the 0.33 ratio
+xcf gf disb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfl gf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmfr gf vneg vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* keeper to vref while disabled, cascoded so that no pmos sees vref - vneg
+* 16 um lifts the gate to 1 V within 0.3 us at ss_cold, before the load has lifted vneg above vss
+* vref rather than vdd keeps the disabled gate near 1.2 V at every corner
+xmku kp disb vref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmkc cg vss kp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* holds the node between the keepers, which ngspice otherwise drives far outside the rails
+xckp kp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* clamp p-well to deep n-well, estimate
+cest_pwc pwc vdd 0.03p
+
+.ends clamp
