@@ -2,6 +2,7 @@ disrev pump core: phases at the core pins, output held at -1.0 V
 
 .include ../spice/driver.spice
 .include ../spice/pumpcore.spice
+.include ../spice/clamp.spice
 
 * one window on each side in every 150 ns, about 200 uA at -1.0 V
 .param period=150n guard=1.5n edge=0.3n
@@ -34,7 +35,8 @@ vdis dis_s 0 0
 rdis dis_s dis 10k
 
 * output held at -1.0 V, then at -0.9 V for the output resistance
-xcore pha phb gta gtb gga ggb dis vneg vneg vref vdd 0 pumpcore
+xcore pha phb gta gtb gga ggb vneg vneg vdd 0 pumpcore
+xclamp dis vneg vref vdd 0 clamp
 vout vneg_s 0 pwl(0 -1.0 {tstep} -1.0 {tstep+1n} -0.9)
 rout vneg_s vneg 1
 
@@ -51,20 +53,46 @@ rout vneg_s vneg 1
 .meas tran fly_rest_mv param='1000*abs(fly_rest)'
 .meas tran mo_high find v(xcore.mo_a) at={tstart+20n}
 .meas tran ng_low find v(xcore.ng_a) at={tstart+140n}
-.meas tran q_leak integ @m.xcore.xmga.msky130_fd_pr__pfet_01v8[id] from={tstart+13n} to={tstart+29n}
-.meas tran leakin_pct param='100*abs(q_leak)/abs(q_out/2)'
-.meas tran i_clamp avg @m.xcore.xmcl.msky130_fd_pr__nfet_01v8[id] from={tstart} to={tstep}
+.meas tran i_clamp avg @m.xclamp.xmcl.msky130_fd_pr__nfet_01v8[id] from={tstart} to={tstep}
 .meas tran clamp_ua param='1e6*abs(i_clamp)'
-.meas tran q_recharge integ @m.xcore.xmdpa.msky130_fd_pr__pfet_01v8[id] from={tstart+29n} to={tstart+84n}
-.meas tran q_plate integ @c.xcore.xcflya.c1[i] from={tstart+29n} to={tstart+84n}
-.meas tran bottom_ratio_pct param='100*(abs(q_recharge)/abs(q_plate)-1)'
+
+* windows of side a for the control section
+.csparam period_from={tstart}
+.csparam period_to={tstart+period}
+.csparam window_from={tstart+13n}
+.csparam window_to={tstart+29n}
+.csparam recharge_to={tstart+84n}
 
 .control
 set num_threads=1
-save i(vout) i(vsup) v(xcore.fly_a) v(xcore.mo_a) v(xcore.ng_a) @m.xcore.xmga.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmcl.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdpa.msky130_fd_pr__pfet_01v8[id] @c.xcore.xcflya.c1[i]
+save i(vout) i(vsup) v(xcore.fly_a) v(xcore.mo_a) v(xcore.ng_a) @m.xclamp.xmcl.msky130_fd_pr__nfet_01v8[id]
 save `python3 $ROOT/scripts/reverse_charge.py --vectors`
+save `python3 $ROOT/scripts/reverse_charge.py --between fly_a vss`
+save `python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd`
 run
 write reverse.raw `python3 $ROOT/scripts/reverse_charge.py --vectors`
+
+meas tran q_packet integ i(vout) from=$&period_from to=$&period_to
+let packet = abs(q_packet)/2
+
+* core devices are found by what they join, because an extracted core renumbers them
+let ground = 0*time
+foreach finger `python3 $ROOT/scripts/reverse_charge.py --between fly_a vss`
+  let ground = ground + $finger
+end
+let pullup = 0*time
+foreach finger `python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd`
+  let pullup = pullup + $finger
+end
+
+* charge let in from vss through the ground switch during the window
+meas tran q_leak integ ground from=$&window_from to=$&window_to
+let leakin_pct = 100*abs(q_leak)/packet
+
+* charge through the drv pull-up beyond the packet, bottom plate and fly parasitics together
+meas tran q_recharge integ pullup from=$&window_to to=$&recharge_to
+let bottom_ratio_pct = 100*(abs(q_recharge)/packet - 1)
+print leakin_pct bottom_ratio_pct
 quit
 .endc
 

@@ -119,7 +119,9 @@ class Netlist:
             raise Failure(f"the deck instantiates {cell} {len(found)} times ({', '.join('.'.join(path) for path in found)})")
         return found[0]
 
-    def channels(self, cell, fly, vneg):
+    def joining(self, cell, first, second):
+        """transistors of cell whose channel joins the nets first and second, each as (path, model, sign), where
+        sign is 1 when the drain is on second"""
         if cell not in self.subcircuits:
             raise Failure(f"the netlist has no subcircuit {cell}")
         _, elements = self.subcircuits[cell]
@@ -132,16 +134,16 @@ class Netlist:
                 net = alias[net]
             return net
 
-        for name, first, second, *_ in elements:
-            if name.startswith(("rtie", "rlabel")) and root(first) != root(second):
-                alias[root(first)] = root(second)
+        for name, one, other, *_ in elements:
+            if name.startswith(("rtie", "rlabel")) and root(one) != root(other):
+                alias[root(one)] = root(other)
 
         def outer(net):
-            for wanted in (fly, vneg):
+            for wanted in (first, second):
                 if net.startswith(wanted + "__"):
                     net = wanted
             net = root(net)
-            return next((wanted for wanted in (fly, vneg) if root(wanted) == net), net)
+            return next((wanted for wanted in (first, second) if root(wanted) == net), net)
 
         found = []
 
@@ -161,15 +163,19 @@ class Netlist:
                          lambda node, mapping=mapping, prefix=prefix: mapping.get(node, node if node in ("0", "gnd") else f"{prefix}.{node}"))
                 elif MOS.fullmatch(model) and len(nets) == 4:
                     drain, _, source, _ = nets
-                    if {drain, source} != {fly, vneg}:
-                        continue
-                    if not MEASURABLE.fullmatch(model):
-                        raise Failure(f"{'.'.join((*path, name))} ({model}) joins {fly} and {vneg}, and only nfet_01v8 currents can be read")
-                    found.append(((*path, name), model, 1 if drain == vneg else -1))
+                    if {drain, source} == {first, second}:
+                        found.append(((*path, name), model, 1 if drain == second else -1))
 
         walk(elements, (), outer)
         if not found:
-            raise Failure(f"no transistor of {cell} joins {fly} and {vneg}")
+            raise Failure(f"no transistor of {cell} joins {first} and {second}")
+        return found
+
+    def channels(self, cell, fly, vneg):
+        found = self.joining(cell, fly, vneg)
+        for path, model, _ in found:
+            if not MEASURABLE.fullmatch(model):
+                raise Failure(f"{'.'.join(path)} ({model}) joins {fly} and {vneg}, and only nfet_01v8 currents can be read")
         return found
 
 
@@ -180,6 +186,12 @@ def output_devices(netlist, cell=CELL):
         sides[side] = [("m." + ".".join((*place, *path)) + ".m" + model, sign)
                        for path, model, sign in netlist.channels(cell, fly, vneg)]
     return sides
+
+
+def currents_between(netlist, cell, first, second):
+    """drain-current vectors of every transistor joining first and second; the deck sums them, since fingers conduct together"""
+    place = netlist.instances(cell)
+    return [vectors("m." + ".".join((*place, *path)) + ".m" + model)[0] for path, model, _ in netlist.joining(cell, first, second)]
 
 
 def vectors(device):
@@ -318,11 +330,17 @@ def main(argv=None):
     parser.add_argument("--data", default=DATA, help=f"raw file that the deck wrote (default {DATA})")
     parser.add_argument("--start", type=seconds, help="start of the window (default the first point)")
     parser.add_argument("--stop", type=seconds, help="end of the window (default the last point)")
+    parser.add_argument("--between", nargs=2, metavar=("NET", "NET"),
+                        help="print the drain-current vectors of the cell's transistors that join these two nets, then stop")
     args = parser.parse_args(argv)
     folder = args.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
 
     try:
-        sides = output_devices(Netlist.read(folder / DECK), args.cell.lower())
+        netlist = Netlist.read(folder / DECK)
+        if args.between:
+            print(" ".join(currents_between(netlist, args.cell.lower(), *(net.lower() for net in args.between))))
+            return 0
+        sides = output_devices(netlist, args.cell.lower())
         if args.vectors:
             print(" ".join(name for devices in sides.values() for device, _ in devices for name in vectors(device)))
             return 0
