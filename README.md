@@ -2,6 +2,8 @@
 
 Disrev is hard IP that generates a regulated -1.0 V rail from a single 1.62 V to 1.98 V supply, so that an analog multiplexer can pass signals below ground. It delivers 20 uA to 200 uA. The converter is a cross-coupled 1:-1 charge pump with two 20 pF MiM flying capacitors and a 400 pF MiM output capacitor, regulated by pulse skipping. Each output switch sits in its own p-well in deep n-well with a bulk-switch pair, and a separate gate-control phase turns it on through a small boost capacitor only after its flying node has fallen, and off again before the node rises. This removes the reversion loss of the plain cross-coupled pump. A hysteretic comparator on a res_high_po divider from the 1.2 V reference gates the 20 MHz clock.
 
+What stays of the cross-coupled pump is its pair of antiphase branches: side a transfers while clk is high and side b while it is low, and a window opens only when the other side is idle. In the plain circuit (Improved Dual Phase Cross-Coupled Charge Pump Techniques for Selectable Multi-Output DC-DC Converters, L.-J. Lin, 2007, section 3.3.2) each switch gate is driven from the other side's flying node. That drive is gone. Under pulse skipping the other side's node is stale, since it holds whatever its last window left, so a ground switch gated from it barely conducts at ss_cold and sees about 2.7 V gate to channel at ff_hot (case R1 of the design review). Each output switch and each ground switch is instead driven by a phase of its own from the clock generator, through a boost capacitor, and the nesting of those phases inside the transfer window is what removes the reversion loss.
+
 ```
  clk ──┐        pha,phb ─ driver ─┐      drv_a ─┤├─ fly_a ─┬─ Mo_a ─┐
  en  ──┤ clkgen gta,gtb ─ driver ─┤ pumpcore    Mg_a to vss ┘        ├─ vneg ─ outcap
