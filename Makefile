@@ -1,7 +1,8 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 
-.PHONY: all pump unit signoff test crossings clean
+.PHONY: all pump unit layout snapshot signoff test clean
 
 all: pump
 
@@ -12,10 +13,17 @@ pump:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/pumpcore.py
+
+# picture of the drawn core for the documents
+snapshot: layout
+	$(KLAYOUT_PYTHON) layout/snapshot.py
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 clean:
 	rm -rf build spec
