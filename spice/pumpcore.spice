@@ -1,4 +1,4 @@
-* cross-coupled negative pump core, sides a and b mirrored
+* negative pump core, sides a and b in antiphase and mirrored
 
 .subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg_a vneg_b vdd vss
 
@@ -51,13 +51,6 @@ xmgn1a ggi_a gga_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 xmgp2a bg_a ggi_a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xmgn2a bg_a ggi_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
-* estimated wire loads of side a until the core is drawn
-* mim bottom plate to substrate, p-well to deep n-well, n-well to substrate, fly routing
-cest_drva drv_a vss 0.2p
-cest_pwa pw_a vdd 0.08p
-cest_nwa nw_a vss 0.05p
-cest_flya fly_a vss 0.05p
-
 * side b: final stage to the flying capacitor bottom plate
 * nmos carries the transfer current at about 30 ohm, pmos recharges at about 100 ohm
 * the pmos is 40 um and not 80 um because its faster rising edge lifted the ground-switch boost node above vdd
@@ -106,12 +99,5 @@ xmgp1b ggi_b ggb_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 p
 xmgn1b ggi_b ggb_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmgp2b bg_b ggi_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xmgn2b bg_b ggi_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-
-* estimated wire loads of side b until the core is drawn
-* mim bottom plate to substrate, p-well to deep n-well, n-well to substrate, fly routing
-cest_drvb drv_b vss 0.2p
-cest_pwb pw_b vdd 0.08p
-cest_nwb nw_b vss 0.05p
-cest_flyb fly_b vss 0.05p
 
 .ends pumpcore
