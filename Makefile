@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 
-.PHONY: all pump unit layout snapshot signoff test clean
+.PHONY: all pump unit layout snapshot signoff test crossings clean
 
 all: pump
 
@@ -24,6 +24,22 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit layout signoff
+
+# every bench once at the crossing corners, kept out of make test and CI
+CROSSINGS := ss_hot,ff_cold,ff_hot_lowv,ss_cold_highv,ff_highpass_cold,ff_highpass_hot,ss_lowpass_cold,ss_lowpass_hot
+CROSSING_BENCHES := clkgen comparator core burst pump startup disable
+CROSSING_JOBS ?= 8
+
+# signoff sim exits 1 for a missed row as well as for a failed run, so the table script decides, and it fails only
+# where a bench gave no value
+# the commit is read before the run, because the tree can change during it
+crossings: layout
+	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')"; \
+	rm -rf build/crossings build/crossings.log; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log; \
+	$(PYTHON) scripts/crossing_table.py --config crossings/crossings.toml --run build/crossings \
+		--log build/crossings.log --corners $(CROSSINGS) --commit "$$commit" --out doc/crossings.rst
 
 clean:
 	rm -rf build spec

@@ -12,6 +12,10 @@ SIDES = {"a": ("fly_a", "vneg_a"), "b": ("fly_b", "vneg_b")}
 DECK = "run.sp"
 DATA = "reverse.raw"
 
+# a window is where a side's forward current exceeds this share of its largest, and it is on above half its own peak
+WINDOW_SHARE = 0.1
+ON_SHARE = 0.5
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 # the kit wraps each of these in a subcircuit around one BSIM4 device named m<model>
 MEASURABLE = re.compile(r"sky130_fd_pr__nfet_01v8(_lvt)?")
@@ -288,7 +292,7 @@ def charges(time, current, start, stop):
     return forward.sum(), reverse.sum()
 
 
-def reverse_shares(sides, data, start=None, stop=None):
+def span(data, start, stop):
     time = data["time"]
     if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
         raise Failure("the time points are not finite or not in order")
@@ -297,20 +301,45 @@ def reverse_shares(sides, data, start=None, stop=None):
     tolerance = 1e-6 * (time[-1] - time[0])
     if not time[0] - tolerance <= start < stop <= time[-1] + tolerance:
         raise Failure(f"the window {start:.9g} s to {stop:.9g} s does not lie within the run ({time[0]:.9g} s to {time[-1]:.9g} s)")
+    return time, start, stop
 
-    charge = {}
-    for side, devices in sides.items():
-        total = np.zeros_like(time)
-        for device, sign in devices:
-            drain, across = (data.get(name) for name in vectors(device))
-            for name, values in zip(vectors(device), (drain, across)):
-                if values is None:
-                    raise Failure(f"the data has no vector {name}")
-                if not np.all(np.isfinite(values)):
-                    raise Failure(f"the vector {name} is not finite")
-            # bsim4 reports id in the direction that the device conducts, so the sign of vds gives the direction
-            total += sign * drain * np.where(across >= 0, 1.0, -1.0)
-        charge[side] = charges(time, total, start, stop)
+
+def columns(device, data):
+    found = []
+    for name in vectors(device):
+        values = data.get(name)
+        if values is None:
+            raise Failure(f"the data has no vector {name}")
+        if not np.all(np.isfinite(values)):
+            raise Failure(f"the vector {name} is not finite")
+        found.append(values)
+    return found
+
+
+def forward_current(devices, data):
+    total = np.zeros_like(data["time"])
+    for device, sign in devices:
+        drain, across = columns(device, data)
+        # bsim4 reports id in the direction that the device conducts, so the sign of vds gives the direction
+        total += sign * drain * np.where(across >= 0, 1.0, -1.0)
+    return total
+
+
+def channel_voltage(devices, data):
+    """|vds| of a side, each finger weighted by its current, since wiring gives the fingers slightly different vds"""
+    weighted = np.zeros_like(data["time"])
+    weight = np.zeros_like(data["time"])
+    for device, _ in devices:
+        drain, across = columns(device, data)
+        weighted += np.abs(drain) * np.abs(across)
+        weight += np.abs(drain)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return np.where(weight > 0, weighted / weight, 0.0)
+
+
+def reverse_shares(sides, data, start=None, stop=None):
+    time, start, stop = span(data, start, stop)
+    charge = {side: charges(time, forward_current(devices, data), start, stop) for side, devices in sides.items()}
     fired = [forward for forward, _ in charge.values() if forward > 0]
     if not fired:
         raise Failure(f"no forward charge passed any side between {start:g} s and {stop:g} s")
@@ -322,8 +351,43 @@ def reverse_shares(sides, data, start=None, stop=None):
     return shares, [side for side, (forward, _) in charge.items() if not forward > 0]
 
 
+# on-resistance
+
+def windows(current, share=WINDOW_SHARE):
+    """index ranges where the forward current stays above a share of its largest value"""
+    above = current > share * current.max()
+    edges = np.diff(np.concatenate(([0], above.astype(np.int8), [0])))
+    return list(zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]))
+
+
+def on_resistance(current, voltage):
+    """median of |vds| over |id| in the on-state, the samples of each window above half that window's peak"""
+    if not current.size or not current.max() > 0:
+        return None
+    ratios = []
+    for first, last in windows(current):
+        window = slice(first, last)
+        chosen = current[window] > ON_SHARE * current[window].max()
+        ratios.append(voltage[window][chosen] / current[window][chosen])
+    ratios = np.concatenate(ratios)
+    resistance = float(np.median(ratios))
+    if not resistance > 0:
+        raise Failure("the channel reads no voltage in its on-state")
+    return resistance
+
+
+def on_resistances(sides, data, start=None, stop=None):
+    time, start, stop = span(data, start, stop)
+    inside = (time >= start) & (time <= stop)
+    resistances = {side: on_resistance(forward_current(devices, data)[inside], channel_voltage(devices, data)[inside])
+                   for side, devices in sides.items()}
+    if all(resistance is None for resistance in resistances.values()):
+        raise Failure(f"no side had an on-state between {start:g} s and {stop:g} s")
+    return resistances
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Reverse charge through the pump core's output transistors, in percent of the forward charge.")
+    parser = argparse.ArgumentParser(description="Reverse charge through the pump core's output transistors, in percent of the forward charge, and their on-resistance.")
     parser.add_argument("--vectors", action="store_true", help="print the vectors that the deck must save and write, then stop")
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR, else the working folder)")
     parser.add_argument("--cell", default=CELL)
@@ -344,7 +408,9 @@ def main(argv=None):
         if args.vectors:
             print(" ".join(name for devices in sides.values() for device, _ in devices for name in vectors(device)))
             return 0
-        shares, silent = reverse_shares(sides, read_raw(folder / args.data), args.start, args.stop)
+        data = read_raw(folder / args.data)
+        shares, silent = reverse_shares(sides, data, args.start, args.stop)
+        resistances = on_resistances(sides, data, args.start, args.stop)
     except Failure as error:
         print(f"error: reverse charge: {error}", file=sys.stderr)
         return 1
@@ -354,6 +420,14 @@ def main(argv=None):
     for side, share in shares.items():
         print(f"reverse_pct_{side} = {share:.6g}")
     print(f"reverse_pct = {max(shares.values()):.6g}")
+
+    # a side that never conducted has no on-state, and ron_ohm is then the worse of the others
+    measured = {side: resistance for side, resistance in resistances.items() if resistance is not None}
+    for side, resistance in measured.items():
+        print(f"ron_ohm_{side} = {resistance:.6g}")
+    print(f"ron_ohm = {max(measured.values()):.6g}")
+    for side in resistances.keys() - measured.keys():
+        print(f"note: side {side} had no on-state in the window, so ron_ohm is taken over the other sides")
     return 0
 
 

@@ -28,6 +28,10 @@ SIDE_B = [(0, 0), (10, 0), (11, 5), (15, 5), (16, 0), (40, 0), (41, -1), (42, 0)
 FORWARD_A, REVERSE_A = 24e-12, 3e-12
 SHARE_A, SHARE_B = 12.5, 4.0
 
+# channel of each side, forward and reverse, so that a swapped sign reads a quarter
+OHMS_A, OHMS_B = 20.0, 35.0
+REVERSE_SHARE = 0.25
+
 # no sample at 60 ns or at the zero crossing at 32.5 ns, so the window edge and the crossing are interpolated
 TIME = np.array(sorted({*range(0, 71), 12.5, 45.7} - {60})) * 1e-9
 
@@ -42,9 +46,14 @@ def device(path):
     return "m." + ".".join(path) + ".m" + NFET
 
 
-def columns(path, forward, sign=1):
-    drain = sign * forward
-    return {f"@{device(path)}[id]": np.abs(drain), f"@{device(path)}[vds]": np.where(drain >= 0, 0.05, -0.05)}
+def channel(forward, ohms):
+    return ohms * forward * np.where(forward >= 0, 1.0, REVERSE_SHARE)
+
+
+def columns(path, forward, sign=1, ohms=OHMS_A, side=None):
+    """a finger of a side, whose vds follows the current of the whole side"""
+    across = sign * channel(forward if side is None else side, ohms)
+    return {f"@{device(path)}[id]": np.abs(forward), f"@{device(path)}[vds]": across}
 
 
 def raw_text(data):
@@ -131,19 +140,22 @@ EXTRACTED_DECOYS = {("x3",): 50e-3, ("x4",): -50e-3, ("x5",): 30e-3, ("x6",): -3
                     ("x8",): -20e-3, ("xhalf", "x1"): 45e-3}
 
 
-def schematic_data(first, second):
-    data = columns(("xdut", "xcore", "xmoa"), signal(first)) | columns(("xdut", "xcore", "xmob"), signal(second), -1)
+def schematic_data(first, second, first_ohms=OHMS_A, second_ohms=OHMS_B):
+    data = (columns(("xdut", "xcore", "xmoa"), signal(first), ohms=first_ohms)
+            | columns(("xdut", "xcore", "xmob"), signal(second), -1, second_ohms))
     for name, level in DECOYS.items():
         data |= columns(("xdut", "xcore", name), level * np.sin(TIME / 3e-9))
     return data
 
 
 def extracted_data():
-    data = (columns(("xc", "x0"), signal(SIDE_A, 0, 19) + signal(SIDE_A, 40, 70))
-            | columns(("xc", "x1"), signal(SIDE_A, 19, 29), -1)
-            | columns(("xc", "x2"), signal(SIDE_A, 29, 40))
-            | columns(("xc", "xhalf", "x0"), signal(SIDE_B, 0, 30))
-            | columns(("xc", "x9"), signal(SIDE_B, 30, 70), -1))
+    # fingers x0 and x2 share side a's last window, so a finger's own current would read twice the resistance
+    side_a, side_b = signal(SIDE_A), signal(SIDE_B)
+    data = (columns(("xc", "x0"), signal(SIDE_A, 0, 19) + signal(SIDE_A, 40, 70) / 2, side=side_a)
+            | columns(("xc", "x1"), signal(SIDE_A, 19, 29), -1, side=side_a)
+            | columns(("xc", "x2"), signal(SIDE_A, 29, 40) + signal(SIDE_A, 40, 70) / 2, side=side_a)
+            | columns(("xc", "xhalf", "x0"), signal(SIDE_B, 0, 30), ohms=OHMS_B, side=side_b)
+            | columns(("xc", "x9"), signal(SIDE_B, 30, 70), -1, OHMS_B, side_b))
     for path, level in EXTRACTED_DECOYS.items():
         data |= columns(("xc", *path), level * np.cos(TIME / 2e-9))
     return data
@@ -154,7 +166,7 @@ def cases():
     good = schematic_data(SIDE_A, SIDE_B)
     write_case("known", SCHEMATIC, NEGPUMP, good)
     write_case("binary", SCHEMATIC, NEGPUMP, good, binary=True)
-    write_case("worse_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_B, SIDE_A))
+    write_case("worse_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_B, SIDE_A, OHMS_B, OHMS_A))
     write_case("extracted", EXTRACTED, CORE_BENCH, extracted_data())
 
     # failures
@@ -167,7 +179,9 @@ def cases():
     write_binary(CASES / "truncated" / "reverse.raw", good, points=40)
     write_case("garbled", SCHEMATIC, NEGPUMP, good)
     garbled = CASES / "garbled" / "reverse.raw"
-    garbled.write_text(garbled.read_text().replace("\t-5.000000000000000e-02\n", "\t-5.0e-02x\n", 1))
+    lines = garbled.read_text().split("\n")
+    lines[lines.index("Values:") + 2] += "x"
+    garbled.write_text("\n".join(lines))
     write_case("no_forward", SCHEMATIC, NEGPUMP, schematic_data([(time, -abs(value)) for time, value in SIDE_A],
                                                                 [(time, -abs(value)) for time, value in SIDE_B]))
     write_case("silent_b", SCHEMATIC, NEGPUMP, schematic_data(SIDE_A, [(time, -abs(value) / 1000) for time, value in SIDE_B]))
@@ -175,6 +189,7 @@ def cases():
     broken = good[f"@{device(('xdut', 'xcore', 'xmoa'))}[id]"].copy()
     broken[30] = np.nan
     write_case("not_finite", SCHEMATIC, NEGPUMP, good | {f"@{device(('xdut', 'xcore', 'xmoa'))}[id]": broken})
+    write_case("no_voltage", SCHEMATIC, NEGPUMP, good | {f"@{device(('xdut', 'xcore', 'xmoa'))}[vds]": np.zeros_like(TIME)})
     yield
 
 
@@ -194,17 +209,30 @@ def test_charge_split_at_zero_crossing():
     assert reverse == pytest.approx(REVERSE_A, rel=1e-12)
 
 
+ON_STATE = {"ron_ohm_a": OHMS_A, "ron_ohm_b": OHMS_B, "ron_ohm": OHMS_B}
+
+
 @pytest.mark.parametrize("case", ["known", "binary"])
 def test_known_answer(case):
     done = run(case, *WINDOW)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": SHARE_B, "reverse_pct": SHARE_A}, rel=1e-5)
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": SHARE_B, "reverse_pct": SHARE_A} | ON_STATE,
+                                                 rel=1e-5)
 
 
 def test_worse_side_b():
     done = run("worse_b", *WINDOW)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_B, "reverse_pct_b": SHARE_A, "reverse_pct": SHARE_A}, rel=1e-5)
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_B, "reverse_pct_b": SHARE_A, "reverse_pct": SHARE_A,
+                                                  "ron_ohm_a": OHMS_B, "ron_ohm_b": OHMS_A, "ron_ohm": OHMS_B}, rel=1e-5)
+
+
+# rising edge, on-state and falling edge of two windows, the edges well above the on-state resistance
+def test_on_state_is_above_half_of_each_window_peak():
+    current = np.array([0, 0.4, 0.9, 3, 3, 3, 0.9, 0.4, 0, 0, 0.4, 1, 1, 0.4, 0]) * 1e-3
+    voltage = current * np.array([0, 9, 9, 2, 2, 2, 9, 9, 0, 0, 9, 2, 2, 9, 0])
+    assert reverse_charge.on_resistance(current, voltage) == pytest.approx(2.0, rel=1e-12)
+    assert reverse_charge.on_resistance(-current, voltage) is None
 
 
 # side b only backward: 25 pC of its forward and 1 pC of its reverse charge, all taken back, against side a's 24 pC
@@ -215,15 +243,16 @@ def test_side_that_never_fired_reads_its_leakage_against_the_other():
     done = run("silent_b", *WINDOW)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": BACKWARD_B / 1000,
-                                                  "reverse_pct": SHARE_A}, rel=1e-5)
+                                                  "reverse_pct": SHARE_A, "ron_ohm_a": OHMS_A, "ron_ohm": OHMS_A}, rel=1e-5)
     assert "side b passed no forward charge" in done.stdout
+    assert "side b had no on-state" in done.stdout
 
 
 def test_side_that_conducts_only_backward_reads_large():
     done = run("backward_b", *WINDOW)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": BACKWARD_B,
-                                                  "reverse_pct": BACKWARD_B}, rel=1e-5)
+                                                  "reverse_pct": BACKWARD_B, "ron_ohm_a": OHMS_A, "ron_ohm": OHMS_A}, rel=1e-5)
 
 
 def test_whole_run_is_default_window():
@@ -248,7 +277,8 @@ def test_extracted_devices_found_by_connectivity():
 def test_extracted_answer():
     done = run("extracted", *WINDOW)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": SHARE_B, "reverse_pct": SHARE_A}, rel=1e-5)
+    assert figures(done.stdout) == pytest.approx({"reverse_pct_a": SHARE_A, "reverse_pct_b": SHARE_B, "reverse_pct": SHARE_A} | ON_STATE,
+                                                 rel=1e-5)
 
 
 def test_current_between_two_nets_in_the_schematic():
@@ -279,6 +309,7 @@ def test_current_between_nets_that_no_transistor_joins():
     ("garbled", "not a real number"),
     ("no_forward", "no forward charge passed any side"),
     ("not_finite", "is not finite"),
+    ("no_voltage", "reads no voltage in its on-state"),
 ])
 def test_failure(case, message, capsys):
     assert reverse_charge.main(["--dir", str(CASES / case), *WINDOW]) == 1

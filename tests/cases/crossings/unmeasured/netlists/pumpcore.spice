@@ -1,0 +1,3 @@
+* pumpcore, extracted by Magic
+.subckt pumpcore a b
+.ends
