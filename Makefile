@@ -7,7 +7,7 @@ CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 all: pump
 
 # regulated output at the typical corner, both loads
-pump:
+pump: layout
 	signoff sim signoff/negpump.toml pump --corner tt
 
 unit:
