@@ -24,6 +24,9 @@ Output above vss before the first window
 Window open at the operating point
    At ss and ff the operating point of the startup bench leaves a side b window open with enable low, and it closes at the first clock edge, 10 ns into the run, with the flying capacitor empty. The output-switch restorer is forward-biased by 0.79 V at ss_cold, 0.80 V at ff_hot and 0.93 V with ss transistors at 1.98 V and -40 C, and the ground-switch boost node reaches 2.09 V at ff_hot. This is open, and it needs the clock generator to block every window while enable is low.
 
+Start-up repair set aside
+   A second attempt at the start-up rows combined a 40 um ground-switch restorer, a clock generator that blocks every window while enable is low and fires two priming windows after enable to charge the boost capacitors, and a clamp held until the comparator's first request. On the schematic it gave 1.93 V and 0.348 V at tt in the startup bench, but 0.528 V of forward bias at ss_cold and 2.12 V across a device with ss transistors at 1.98 V and -40 C, and the priming windows left the clock generator bench unable to find the gate-phase edges that it times. It was set aside unfinished, and the start-up rows stay open with both attempts recorded.
+
 Output clamp undone by its own pull-down
    The first clamp held its gate at vneg through an nmos whose gate sat at vss. When enable fell in regulation in the disable bench, the capacitor from the disable edge lifted the clamp gate, but that pull-down still had 1 V of drive and returned the gate to vneg within 40 ns, so vneg drifted up under the load to +0.36 V. The pull-down gate now has a small capacitor from the disable edge of its own, which takes it about 0.33 vdd below vss while vneg is still low, and a weak pmos restores it only while vneg is below vss.
 
@@ -92,6 +95,12 @@ Efficiency read over a fixed window
 
 Ground-switch gate state at the start of the pump bench
    The pump bench set both ground-switch gates to -0.55 vdd, but at ff_hot the operating point of the clock generator has side b's gga high, so its boost node stood at vdd and the gate fell to -1.9 V when that phase ended. At 20 uA side b did not fire before 0.85 us, and once the restorer was widened its first window returned the gate to vss fast enough to lift the boost node to 2.057 V. The pump and disable benches now also set both boost nodes to vss.
+
+Measures of the deck not seen by the control section
+   The core bench first computed its leak-in and drv overhead in the control section from ``q_out``, a ``.meas`` of the deck, and ngspice reported that vector as missing, which voided the run. The control section now measures the packet itself with ``meas`` before it uses it.
+
+Planted fault that stopped a run
+   Swapped gate phases planted in the top cell, and held to the pump bench's reverse-charge row, left so few loop cycles at ss_cold that the pump measurement failed the run, and the fault check counts a run with no figure as no catch (CI run of commit f4ed46d). The same slip is now planted in the core's schematic and its pin labels, and the core bench's reverse-charge row catches it at every corner (32% to 63%, extracted core).
 
 Second transient in batch mode
    A deck whose .control section ends with ``write`` ran its transient a second time after the section, and the second pass reported every ``param`` measure as failed, which voided the run. Every deck now ends its .control section with ``quit``.

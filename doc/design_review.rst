@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3, and a review of the first circuit, from its netlists, raw files and extra runs of its benches, added E1 to E7. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6
      - With enable low nothing held the output, so the load lifted it above vss until a p-well junction forward-biased.
      - major
-     - An output clamp in the core holds vneg near vss while enable is low and is released before the first window.
+     - An output clamp, a cell of its own beside the core, holds vneg near vss while enable is low and is released before the first window.
      - ``startup`` starts with enable low under load. ``disable`` drops enable in regulation.
    * - R7
      - The divider's source resistance and the comparator input add 6 to 12 ns of lag, so several windows fire per crossing.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - An output clamp with its gate at vss has 1.0 V of drive in regulation and draws more than the load.
      - major
      - The clamp sits in an isolated p-well at the lower of vneg and vss, and its gate is held at vneg while enabled.
-     - ``core`` prints the clamp current with enable high at -1.0 V.
+     - ``core``, which drives the core and the clamp, prints the clamp current with enable high at -1.0 V.
    * - R11
      - The bottom-plate loss was booked at a quarter of its value.
      - minor
@@ -81,14 +81,49 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Dropping enable in regulation drives the clamp gate towards vdd while its source is still at -1.0 V, about 3 V across the oxide at ff_hot.
      - major
      - The clamp gate is moved only through a capacitor from the disable edge, so it rises by less than vdd above vneg, and a weak cascoded keeper from vref takes it to about 1.2 V once vneg has returned. The gate of the clamp's pull-down has a capacitor of its own, so the pull-down lets go of the boosted gate while vneg is still low.
-     - ``disable`` drops enable mid-window in regulation at every corner and both loads. On the schematic at ff_hot and 200 uA the clamp peaks at 1.92 V from gate to source, and vneg returns to within 20 mV of vss at every corner.
+     - ``disable`` drops enable mid-window in regulation at every corner and both loads. In the CI run of commit f4ed46d (core extracted) vneg is back within 8.3 mV of vss at every corner and load, and the peak across any core or clamp transistor is 2.047 V at ff_hot, in a ground-switch boost driver and not in the clamp (row disable_stress, open).
    * - S2
      - The binding efficiency, ripple and mean-output rows could pass on the schematic while the drawn core adds enough capacitance to lose them.
      - major
-     - The benches of those rows will instantiate the extracted core once it is drawn, and the figures say which netlist made them.
-     - Not built yet. The rows stay open until the extracted core is simulated.
+     - Every bench of both configurations simulates the core as Magic extracts it from the GDS made in the same run, and the results table says so.
+     - ``signoff/negpump.toml`` and ``signoff/pumpcore.toml`` give pumpcore its layout key. Without build/gds/pumpcore.gds the runs fail.
    * - S3
      - The sign-off corners pair slow transistors with high capacitance and fast with low, which flatters the boost ratio. Fast transistors with high MiM capacitance at 1.98 V would put about 2.02 V from gate to fly on the output switch, and slow transistors with low MiM at 1.62 V would leave it weak.
      - major
      - None needed for the output switch. It conducts from its restored gate as soon as fly falls below vneg, so fly has risen most of the way to vneg before the gate-control phase boosts the gate. A schematic run of ``pump`` at 200 uA with fast transistors and high capacitance at 1.98 V gave at most 1.21 V from gate to fly at 125 C and 1.25 V at -40 C, and slow transistors with low capacitance at 1.62 V and -40 C regulated at -0.998 V.
-     - The full set of crossings, with the output-switch on-resistance printed, runs once outside CI before the corners close.
+     - ``make crossings`` ran every bench at eight crossings on the extracted core (doc/crossings.rst). With fast transistors and high passives at 1.98 V the on-resistance is 17 Ohm at -40 C and 25 Ohm at 125 C, and with slow transistors and low passives at 1.62 V it is 92 Ohm at -40 C and 86 Ohm at 125 C. The mean output holds at every crossing that gave figures. The misses there are listed as open.
+   * - E1
+     - The pump bench averaged over a fixed 2 us, in which the output capacitor can gain or lose up to a packet and a half, so efficiency moved by up to 3 points (45.5% nominal at tt against 47.8% to 49.5% in its mismatch samples).
+     - major
+     - The mean output, supply current and efficiency are read between the first and last rising edges of req. The run prints the cycles used and fails with fewer than 10 at 200 uA or 4 at 20 uA, and the windows are now 2.5 us and 7 us.
+     - ``pump`` prints ``cycles``. tests/test_pump_figures.py holds a sawtooth whose fixed-window answer is more than 3 points off. In the CI run of commit f4ed46d tt gives 48.1% over 15 cycles.
+   * - E2
+     - The row stress read 2.05 V to 2.07 V wherever vdd was 1.98 V, whatever the process, temperature and passives.
+     - major
+     - Third attempt: the drv pull-up is 40 um instead of 80 um, which cut the lift of the boost node by the drv edge from 77 mV to 45 mV above vdd. The row still reads 2.043 V, now set by the Miller overshoot of every fast inverter output, about 60 mV to 65 mV above a 1.98 V supply. The rows stress and disable_stress stay open with the three attempts recorded.
+     - Rows stress and disable_stress, pump and disable at every corner.
+   * - E3
+     - Start-up put 2.08 V (tt) to 2.34 V across a device and forward-biased body junctions by 0.74 V to 0.88 V, and no row held either figure.
+     - major
+     - New rows: startup_stress (at most 1.98 V), and forward, startup_forward and disable_forward (at most 0.35 V, where the kit's diode models pass 1 uA at 125 C through the largest junction). Well switches of 16 um and an 8 um ground-switch restorer brought the forward bias in regulation to at most 0.227 V and the start-up peak to 1.89 V at tt. startup_stress (2.094 V at ff_hot) and startup_forward (0.758 V) are still open, with the causes and two attempts recorded in signoff/pending.
+     - Rows startup_stress, forward, startup_forward and disable_forward.
+   * - E4
+     - With slow transistors and low passives at 1.62 V and -40 C under 200 uA, vneg rose to +0.33 V after enable fell, while the row read only the value at 2.5 us.
+     - minor
+     - New row disable_peak, at most 0.1 V. The clamp keeper is 16 um instead of 0.42 um, which lifts the clamp gate before the load has lifted vneg.
+     - Row disable_peak: +8.3 mV worst in the CI run of commit f4ed46d, and +7.5 mV at that crossing (doc/crossings.rst).
+   * - E5
+     - signoff/pending left out the datasheet and the area report.
+     - minor
+     - The datasheet is listed in signoff/pending until it is written. The area is reported in README.md, from pumpcore.area_um2 and an estimate for the blocks that are not drawn.
+     - signoff/pending, README.md.
+   * - E6
+     - The pump was called cross-coupled, although no switch gate is driven from the other side any more.
+     - minor
+     - README.md says what stays of the cross-coupled pump (two antiphase branches, a window only while the other side is idle) and why the dedicated phases replaced its gate drive.
+     - README.md.
+   * - E7
+     - The Makefile declared a target crossings that did not exist, and the generated test inputs named the kit's model file by an absolute path.
+     - minor
+     - ``make crossings`` exists and writes doc/crossings.rst. The test inputs include the model file through ``$PDK_ROOT``.
+     - Makefile, tests/cases/reverse.

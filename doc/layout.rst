@@ -120,7 +120,7 @@ The internal nets fly, drv, mo and ng of each side carry a text label with no pi
 Extracted figures
 -----------------
 
-The figures below are from the extracted layout. They come from one signoff 1.6c run of drc, lvs and pex and from ``signoff extract``, both on a configuration of kind analog that lists only pumpcore, with ``spice/pumpcore.spice`` less its ``cest_`` lines as the schematic and ``build/gds/pumpcore.gds`` as the layout. In that run drc found no violation in the KLayout deck or in Magic's full rules, and lvs matched 42 devices and 10 ports.
+The figures below are from the extracted layout. The area, the wiring capacitance, the DRC result and the LVS match are those of the CI run of ``signoff/pumpcore.toml`` at commit f4ed46d, in which DRC found no violation in the KLayout deck or in Magic's full rules and LVS matched every device and the 10 ports. The capacitances of single nets were read from the netlist that ``signoff extract`` wrote from the same layout.
 
 .. list-table::
    :header-rows: 1

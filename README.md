@@ -14,26 +14,31 @@ What stays of the cross-coupled pump is its pair of antiphase branches: side a t
 
 ## Results
 
-All figures are from the schematic (no part is drawn yet), from `signoff run signoff/negpump.toml` on the three corners, and each names its bench. Worst is the worst value over the corners and loads that the row covers.
+The figures below come from the CI run `signoff run signoff/negpump.toml` of commit f4ed46d on the three corners. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked extracted. Worst is the worst value over the corners and loads that the row covers.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| mean output, 20 and 200 uA | -1.10 V to -0.90 V | -1.010 V (range -1.010 V to -1.003 V) | ff_hot, 20 uA | pump |
-| mean output, 10 mismatch samples per corner and load | -1.10 V to -0.90 V | -1.022 V (range -1.022 V to -1.000 V) | ss_cold, 20 uA | pump |
-| reverse charge per cycle, 200 uA | at most 5% | 0.0029% | ff_hot | pump |
-| efficiency, 200 uA | at least 38% | 41.6% (53.0% at ss_cold, 45.5% at tt) | ff_hot | pump |
-| ripple, 20 and 200 uA | at most 150 mV | 81 mV | ff_hot, 200 uA | pump |
-| start-up to 90%, 200 uA | at most 5 us | 1.15 us (0.84 us at tt) | ss_cold | startup |
-| idle supply current | at most 30 uA | 5.3 uA | tt, 20 uA | pump |
-| efficiency, stretch | at least 50% | 45.5%, missed | tt | pump |
-| ripple, stretch | at most 80 mV | 67 mV | tt | pump |
+| mean output, 20 and 200 uA | -1.10 V to -0.90 V | -1.012 V (range -1.012 V to -1.004 V), extracted | ff_hot, 20 uA | pump |
+| mean output, 10 mismatch samples per corner and load | -1.10 V to -0.90 V | -1.015 V (range -1.015 V to -0.997 V), extracted | ff_hot, 20 uA | pump |
+| reverse charge per cycle, 200 uA | at most 5% | 0.0024%, extracted | ff_hot | pump |
+| efficiency, 200 uA | at least 38% | 42.8% (53.2% at ss_cold, 48.1% at tt), extracted | ff_hot | pump |
+| ripple, 20 and 200 uA | at most 150 mV | 82 mV, extracted | ff_hot, 200 uA | pump |
+| start-up to 90%, 200 uA | at most 5 us | 1.23 us (0.82 us at tt), extracted | ss_cold | startup |
+| idle supply current | at most 30 uA | 5.3 uA, extracted | tt, 20 uA | pump |
+| efficiency, stretch | at least 50% | 48.1%, missed, extracted | tt | pump |
+| ripple, stretch | at most 80 mV | 72 mV, extracted | tt | pump |
 | model against transistors | at most 40 mV | not built yet | | |
-| largest gate or channel voltage in regulation | at most 1.98 V | 2.057 V, missed (1.88 V at tt) | ff_hot | pump |
-| output-switch p-well to deep n-well | at most 5.0 V | 3.93 V | ff_hot | pump |
-| output after enable falls in regulation | -0.1 V to 0.1 V | +0.020 V | ss_cold | disable |
-| reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0045% | ff_hot | core |
+| largest gate or channel voltage in regulation | at most 1.98 V | 2.043 V, missed (1.78 V at ss_cold), extracted | ff_hot, 200 uA | pump |
+| largest gate or channel voltage from enable to regulation | at most 1.98 V | 2.094 V, missed (1.89 V at tt), extracted | ff_hot | startup |
+| largest gate or channel voltage while enable falls | at most 1.98 V | 2.047 V, missed, extracted | ff_hot | disable |
+| largest body-junction forward bias in regulation | at most 0.35 V | 0.227 V, extracted | ss_cold, 200 uA | pump |
+| largest body-junction forward bias from enable to regulation | at most 0.35 V | 0.758 V, missed (0.681 V at best), extracted | ff_hot | startup |
+| largest body-junction forward bias while enable falls | at most 0.35 V | 0.294 V, extracted | ff_hot, 200 uA | disable |
+| output-switch p-well to deep n-well | at most 5.0 V | 3.93 V, extracted | ff_hot | pump |
+| output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V, extracted | ff_hot, 200 uA | disable |
+| reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0043%, extracted | ff_hot | core |
 
-The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -0.996 V) the core (at least 13.4 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 2% of the mean), all met on the schematic. Two planted faults in the core are caught by the fault check. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 90% to 110% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Three planted faults (a reversed boost polarity and swapped gate phases in the core, and an open drain strap in the layout) are caught by the fault checks. Every row also ran once at eight crossing corners outside CI, and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
@@ -52,23 +57,40 @@ The rows below the stretch rows are the project's own, set from the budgets of t
 |---|---|---|
 | clkgen | spice/clkgen.spice | req and en latches per half-period, RC delay cells with long-channel sense inverters, nested gate-control and ground-switch phases |
 | driver | spice/driver.spice | two-stage tapered buffer, six instances |
-| pumpcore | spice/pumpcore.spice | final drv stages, flying capacitors, output and ground switches with bulk switches, boost capacitors and restoring devices, output clamp |
+| pumpcore | spice/pumpcore.spice, layout/pumpcore.py | final drv stages, flying capacitors, output and ground switches with their well switches, boost capacitors, boost drivers and gate restorers; drawn |
+| clamp | spice/clamp.spice | output clamp in its own p-well, its gate moved by capacitors from the enable edges, keeper to vref |
 | divider | spice/divider.spice | 22 equal res_high_po units with MiM compensation across both legs |
 | comparator | spice/comparator.spice | PMOS input pair at vss in weak inversion, bias from vref, hysteresis by a steered current, CMOS output |
 | outcap | spice/outcap.spice | 20 units of 20 pF MiM, met3 plate on vss |
 
-The top cell `negpump` in spice/negpump.spice wires the blocks. The pump core has a vref port, which the plan did not list, for the keeper of its output clamp.
+The top cell `negpump` in spice/negpump.spice wires the blocks. The output clamp is a cell of its own, beside the core, so that the drawn core holds exactly the pump devices. The clamp's keeper takes its disabled gate level from vref.
+
+## Layout
+
+The pump core is drawn by layout/pumpcore.py, a klayout.db script run by `make layout`, which writes build/gds/pumpcore.gds. One side is drawn once and placed twice, side b mirrored about the centre line, and the flying capacitors sit on the outside with nothing under their plates. doc/layout.rst describes the floorplan, the routing of the flying nodes, the wells and the ports. Every bench of both configurations simulates the core as Magic extracts it (capacitance only) from that GDS in the same run, and the other blocks as schematics with estimated wire loads.
+
+![drawn pump core](doc/pumpcore_layout.png)
+
+| area | um2 | source |
+|---|---|---|
+| pump core, drawn | 27,833 | pumpcore.area_um2, extracted layout |
+| output capacitor, 20 MiM plates of 100 um in a 5 by 4 array with 2 um gaps | about 207,000 | estimate |
+| clock generator, drivers, clamp, divider and comparator | about 25,000 | estimate: device and resistor area from the netlists, three times for spacing and wiring, MiM area plus 20% |
+| whole IP | about 260,000 | estimate |
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the development machines and in CI. It runs the benches in benches/ at the three corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C with resistors and capacitors high, ff_hot at 1.98 V and 125 C with resistors and capacitors low), with ten fixed-seed mismatch samples for the mean output, and holds each figure to the specification in signoff/negpump.limits.toml and to the project's own rows in signoff/negpump.toml. The drawn pump core is judged in signoff/pumpcore.toml. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. Every item that is not met yet, and every part of the specification that is not built yet, is listed in signoff/pending with its reason, and CI prints that list.
+The project needs the sign-off command `signoff`, which is installed on the development machines and in CI. It runs the benches in benches/ at the three corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C with resistors and capacitors high, ff_hot at 1.98 V and 125 C with resistors and capacitors low), with ten fixed-seed mismatch samples for the mean output and the comparator's threshold centre, and holds each figure to the specification in signoff/negpump.limits.toml and to the project's own rows in signoff/negpump.toml. The drawn pump core is judged in signoff/pumpcore.toml. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. Every item that is not met yet, and every part of the specification that is not built yet, is listed in signoff/pending with its reason, and CI prints that list.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | the pump bench at the typical corner, both loads |
-| `make test` | the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the pump core into build/gds/pumpcore.gds |
+| `make snapshot` | renders doc/pumpcore_layout.png from the GDS |
+| `make test` | the unit tests of the measurement scripts, the layout, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | every bench at the eight crossing corners of crossings/crossings.toml, outside CI, and the table doc/crossings.rst |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
 
@@ -78,3 +100,5 @@ The measurement scripts in scripts/ are product code. `reverse_charge.py` finds 
 
 - doc/design_review.rst: the review of the plan, with the test or run that covers each finding
 - doc/design_notes.rst: the design failures met so far, with cause and fix
+- doc/layout.rst: the drawn pump core
+- doc/crossings.rst: the crossing runs, generated by `make crossings`
