@@ -14,7 +14,7 @@ What stays of the cross-coupled pump is its pair of antiphase branches: side a t
 
 ## Results
 
-The figures below come from the CI run `signoff run signoff/negpump.toml` of commit f4ed46d on the three corners. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked extracted. Worst is the worst value over the corners and loads that the row covers.
+The figures below come from the CI runs of `signoff run signoff/negpump.toml` at commits f4ed46d and 23eaec0 on the three corners, which gave the same table. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked extracted. Worst is the worst value over the corners and loads that the row covers.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below come from the CI run `signoff run signoff/negpump.toml` of com
 | output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V, extracted | ff_hot, 200 uA | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0043%, extracted | ff_hot | core |
 
-The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 90% to 110% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Three planted faults (a reversed boost polarity and swapped gate phases in the core, and an open drain strap in the layout) are caught by the fault checks. Every row also ran once at eight crossing corners outside CI, and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 90% to 110% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Three planted faults (a reversed boost polarity and swapped gate phases in the core, and an open drain strap in the layout) were caught by the fault checks of the run at commit 23eaec0, which took 14 minutes on 8 cores. Every row also ran once at eight crossing corners outside CI, and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
