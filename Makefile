@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 
-.PHONY: all pump unit layout snapshot signoff test crossings clean
+.PHONY: all pump unit layout snapshot signoff test crossings datasheet load-steps efficiency-sweep clean
 
 all: pump
 
@@ -20,8 +20,12 @@ layout:
 snapshot: layout
 	$(KLAYOUT_PYTHON) layout/snapshot.py
 
+# the commit is kept for the datasheet and read before the run, because the tree can change during it
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; \
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')" \
+		> build/signoff.commit; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit layout signoff
 
@@ -40,6 +44,22 @@ crossings: layout
 		--out build/crossings -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log; \
 	$(PYTHON) scripts/crossing_table.py --config crossings/crossings.toml --run build/crossings \
 		--log build/crossings.log --corners $(CROSSINGS) --commit "$$commit" --out doc/crossings.rst
+
+# table and plots from the last make signoff and make crossings, which it does not run
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
+# long runs of the real-number model at the fitted corners, kept out of make test and CI
+# the commit is read before the fit, because the tree can change during it
+MODEL_PARAMETERS := $(foreach corner,tt ss_cold ff_hot,build/model/spec/model/$(corner)/parameters.json)
+MODEL_JOBS ?= 3
+SIGNOFF_RUN ?= build/signoff/negpump
+
+load-steps efficiency-sweep:
+	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')"; \
+	signoff sim signoff/negpump.toml model --corner tt,ss_cold,ff_hot --out build/model -j 3 && \
+	$(PYTHON) scripts/model_sweeps.py $@ $(MODEL_PARAMETERS) --target "make $@" --commit "$$commit" \
+		-j $(MODEL_JOBS) $(if $(filter efficiency-sweep,$@),--signoff $(SIGNOFF_RUN))
 
 clean:
 	rm -rf build spec

@@ -35,6 +35,7 @@ meas tran iqhigh avg i(vdd) from=3.5u to=4u
 meas tran iqlow avg i(vdd) from=11.5u to=12u
 meas tran drop avg v(vneg) from=3.5u to=4u
 meas tran dropsrc avg v(vnegs) from=3.5u to=4u
+meas tran refhigh avg v(vref) from=3.5u to=4u
 meas tran vfall find v(vneg) when v(req)=$&vh fall=1 td=4u
 meas tran vrise find v(vneg) when v(req)=$&vh rise=1 td=12u
 meas tran fbfall find v(fb) when v(req)=$&vh fall=1 td=4u
@@ -57,7 +58,9 @@ let centre_v = (vrise + vfall) / 2
 let centre_fb_mv = (fbrise + fbfall) / 2 * 1e3
 let fb_mv = (fbhigh + (-1.0 - neghigh) * (fblow - fbhigh) / (neglow - neghigh)) * 1e3
 let ratio_err_pct = ((fblow - neglow) / (reflow - neglow) * 22 / 10 - 1) * 100
+let divider_kohm = (refhigh - drop) / (drop - dropsrc) * 100 / 1000
 print ioff_ua iq_ua start_ns vth_rise_v vth_fall_v hyst_mv centre_v centre_fb_mv fb_mv ratio_err_pct
+print divider_kohm
 
 * step levels, corrected for the divider current in rneg
 let dv = drop - dropsrc

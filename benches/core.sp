@@ -48,6 +48,8 @@ rout vneg_s vneg 1
 .meas tran q_phase_pc param='-q_out/2*1e12'
 .meas tran i_out_ua param='-q_out/period*1e6'
 .meas tran r_out_ohm param='0.1*period/abs(q_raised-q_out)'
+* charge per window for each volt of output, for the model
+.meas tran c_window_pf param='abs(q_raised-q_out)/2/0.1*1e12'
 .meas tran overhead_pct param='100*(q_vdd/q_out-1)'
 .meas tran fly_rest find v(xcore.fly_a) at={tstart+149n}
 .meas tran fly_rest_mv param='1000*abs(fly_rest)'

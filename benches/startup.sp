@@ -33,7 +33,7 @@ meas tran enable_at when v(en)=$&half rise=1
 meas tran reach_at when v(vneg)=$&v90 fall=1
 let startup_us = (reach_at - enable_at)*1e6
 print startup_us
-write figures.raw `python3 $ROOT/scripts/pump_figures.py --vectors`
+write figures.raw v(en) `python3 $ROOT/scripts/pump_figures.py --vectors`
 quit
 .endc
 

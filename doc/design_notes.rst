@@ -27,6 +27,9 @@ Window open at the operating point
 Start-up repair set aside
    A second attempt at the start-up rows combined a 40 um ground-switch restorer, a clock generator that blocks every window while enable is low and fires two priming windows after enable to charge the boost capacitors, and a clamp held until the comparator's first request. On the schematic it gave 1.93 V and 0.348 V at tt in the startup bench, but 0.528 V of forward bias at ss_cold and 2.12 V across a device with ss transistors at 1.98 V and -40 C, and the priming windows left the clock generator bench unable to find the gate-phase edges that it times. It was set aside unfinished, and the start-up rows stay open with both attempts recorded.
 
+Third start-up attempt set aside
+   The third attempt cleared the request latches while enable was low, so no window could open at the operating point, fired one priming window per side after enable (ph first, gg only after idle fell, no gt), and held the clamp from a comparator output until the first request. It added 1 MOhm of poly from the clamp's gf to vss, an 8 um ck, and 0.5 MOhm of poly and a 12 um MiM from the clamp p-well to vneg. On the schematic it removed the lift of vneg above vss before the first window and the forward bias of the window left open at the operating point, but startup_forward stayed at 0.48 V to 0.61 V and startup_stress rose to 2.17 V at ff_hot (runs build/work/startup/fin_tt, fin_ss_cold, fin_ff_hot and fin_x). The comparator's new output and the poly raised the idle supply current from 5.3 uA to between 12 uA and 16 uA. The remaining forward bias comes from two places in the core. In the priming window the 8 um restorer cannot hold the ground-switch gate against the sub-nanosecond bg edge, and at the first fall of fly from rest the output-switch p-well lags fly by 0.35 V to 0.39 V, because its switch turns on only a threshold below vneg. A 40 um restorer took the first under 0.3 V but raised the idle current at ss_cold to 32.5 uA, over its 30 uA row. The attempt was not kept, and both start-up rows stay open with three attempts recorded.
+
 Output clamp undone by its own pull-down
    The first clamp held its gate at vneg through an nmos whose gate sat at vss. When enable fell in regulation in the disable bench, the capacitor from the disable edge lifted the clamp gate, but that pull-down still had 1 V of drive and returned the gate to vneg within 40 ns, so vneg drifted up under the load to +0.36 V. The pull-down gate now has a small capacitor from the disable edge of its own, which takes it about 0.33 vdd below vss while vneg is still low, and a weak pmos restores it only while vneg is below vss.
 
@@ -122,3 +125,13 @@ Saved vectors listed by the measurement
 
 A side that does not fire
    At 20 uA and ff_hot every window of the pump bench's 6 us fell on one side, and the reverse-charge measurement stopped on the side with no forward charge, which voided the whole run. A side that passes no forward charge in the window now has its reverse charge taken against the mean forward charge of the sides that fired, so its leakage reads as a tiny share and a side that conducts only backward still reads as a large one. The run still fails when neither side fires.
+
+Model
+-----
+
+Model above the transistors by about 10 mV
+   At 200 uA the fitted model reads 9 mV to 12 mV above the pump bench (-0.994 V against -1.005 V at tt, run build/work/model/probe, extracted core) and its ripple is 51 mV against 72 mV. In the pump bench req rises about 9 ns before the first window and falls only about 34 ns after it, so 1.8 windows fire per crossing on average. The comparator has not settled high when the packet arrives, and it takes far longer to fall than from the settled steps of its own bench (14 ns for 10 mV of overdrive at fb), which the model's delay is fitted from. The model therefore fires one window per crossing. The error is well inside the 40 mV row, so the model keeps the delay of the comparator bench and the difference is stated beside the agreement figures.
+
+A divider fault that voids the comparator bench
+   A divider tapped one unit too high (tests/cases/faults/divider_tap.patch) moves both thresholds to about -1.2 V. The comparator bench ramps vneg only between -0.97 V and -1.03 V, so it finds no threshold, and the model bench stops with an error instead of failing a row (run build/fault, model bench at tt, ss_cold and ff_hot on a patched copy). The slip would still stop CI, because every comparator row reads not measured, but it is not a clean catch. The planted model fault is therefore divider_width, one lower unit drawn 1.2 um wide, which moves the threshold centre by 17 mV and is caught by model_centre at every corner (run build/dw on a patched copy: -1.0133 V to -1.0135 V). Reversed boost polarity was tried as the model fault as well, and the transistor pump run inside the model bench gave no whole regulation cycle, so that bench also stopped with an error (run build/bp).
+
