@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 
-.PHONY: all pump unit layout snapshot signoff test crossings datasheet load-steps efficiency-sweep clean
+.PHONY: all pump unit layout snapshot signoff test crossings datasheet load-steps efficiency-sweep noise clean
 
 all: pump
 
@@ -60,6 +60,10 @@ load-steps efficiency-sweep:
 	signoff sim signoff/negpump.toml model --corner tt,ss_cold,ff_hot --out build/model -j 3 && \
 	$(PYTHON) scripts/model_sweeps.py $@ $(MODEL_PARAMETERS) --target "make $@" --commit "$$commit" \
 		-j $(MODEL_JOBS) $(if $(filter efficiency-sweep,$@),--signoff $(SIGNOFF_RUN))
+
+# .noise estimate of the divider at the comparator input, kept out of make test and CI
+noise:
+	signoff sim crossings/crossings.toml noise --corner tt,ss_cold,ff_hot --out build/noise -j 3
 
 clean:
 	rm -rf build spec

@@ -130,7 +130,7 @@ Model
 -----
 
 Model above the transistors by about 10 mV
-   At 200 uA the fitted model reads 9 mV to 12 mV above the pump bench (-0.994 V against -1.005 V at tt, run build/work/model/probe, extracted core) and its ripple is 51 mV against 72 mV. In the pump bench req rises about 9 ns before the first window and falls only about 34 ns after it, so 1.8 windows fire per crossing on average. The comparator has not settled high when the packet arrives, and it takes far longer to fall than from the settled steps of its own bench (14 ns for 10 mV of overdrive at fb), which the model's delay is fitted from. The model therefore fires one window per crossing. The error is well inside the 40 mV row, so the model keeps the delay of the comparator bench and the difference is stated beside the agreement figures.
+   At 200 uA the fitted model reads 9 mV to 12 mV above the pump bench (-0.994 V against -1.005 V at tt, run build/work/model/probe, extracted core) and its ripple is 51 mV against 72 mV. In the pump bench req rises about 9 ns before the first window and falls only about 34 ns after it, so 1.8 windows fire per crossing on average. The comparator has not settled high when the packet arrives, and it takes far longer to fall than from the settled steps of its own bench (10 ns to 14 ns for 10 mV of overdrive at fb), which the model's delay is fitted from. The model therefore fires one window per crossing. The error is well inside the 40 mV row, so the model keeps the delay of the comparator bench and the difference is stated beside the agreement figures.
 
 A divider fault that voids the comparator bench
    A divider tapped one unit too high (tests/cases/faults/divider_tap.patch) moves both thresholds to about -1.2 V. The comparator bench ramps vneg only between -0.97 V and -1.03 V, so it finds no threshold, and the model bench stops with an error instead of failing a row (run build/fault, model bench at tt, ss_cold and ff_hot on a patched copy). The slip would still stop CI, because every comparator row reads not measured, but it is not a clean catch. The planted model fault is therefore divider_width, one lower unit drawn 1.2 um wide, which moves the threshold centre by 17 mV and is caught by model_centre at every corner (run build/dw on a patched copy: -1.0133 V to -1.0135 V). Reversed boost polarity was tried as the model fault as well, and the transistor pump run inside the model bench gave no whole regulation cycle, so that bench also stopped with an error (run build/bp).

@@ -14,7 +14,7 @@ What stays of the cross-coupled pump is its pair of antiphase branches: side a t
 
 ## Results
 
-The figures below come from the CI runs of `signoff run signoff/negpump.toml` at commits f4ed46d and 23eaec0 on the three corners, which gave the same table. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked extracted. Worst is the worst value over the corners and loads that the row covers.
+The figures below come from the CI runs of `signoff run signoff/negpump.toml` at commits f4ed46d, 23eaec0 and 55b8069 on the three corners, which gave the same figures, and the model row from the run at 55b8069. doc/datasheet.rst gives every row with its minimum, typical and maximum over corners, crossings and mismatch. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked extracted. The model row holds the real-number model, fitted at each corner from the block benches of the same run, to the pump bench on transistors. Worst is the worst value over the corners and loads that the row covers.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
@@ -23,11 +23,11 @@ The figures below come from the CI runs of `signoff run signoff/negpump.toml` at
 | reverse charge per cycle, 200 uA | at most 5% | 0.0024%, extracted | ff_hot | pump |
 | efficiency, 200 uA | at least 38% | 42.8% (53.2% at ss_cold, 48.1% at tt), extracted | ff_hot | pump |
 | ripple, 20 and 200 uA | at most 150 mV | 82 mV, extracted | ff_hot, 200 uA | pump |
-| start-up to 90%, 200 uA | at most 5 us | 1.23 us (0.82 us at tt), extracted | ss_cold | startup |
+| start-up to 90%, 200 uA | at most 5 us | 1.23 us (0.94 us at tt), extracted | ss_cold | startup |
 | idle supply current | at most 30 uA | 5.3 uA, extracted | tt, 20 uA | pump |
 | efficiency, stretch | at least 50% | 48.1%, missed, extracted | tt | pump |
 | ripple, stretch | at most 80 mV | 72 mV, extracted | tt | pump |
-| model against transistors | at most 40 mV | not built yet | | |
+| model against transistors, mean output at 200 uA | at most 40 mV | 11.6 mV (9.4 mV to 11.6 mV), model against extracted | tt | model |
 | largest gate or channel voltage in regulation | at most 1.98 V | 2.043 V, missed (1.78 V at ss_cold), extracted | ff_hot, 200 uA | pump |
 | largest gate or channel voltage from enable to regulation | at most 1.98 V | 2.094 V, missed (1.89 V at tt), extracted | ff_hot | startup |
 | largest gate or channel voltage while enable falls | at most 1.98 V | 2.047 V, missed, extracted | ff_hot | disable |
@@ -38,7 +38,7 @@ The figures below come from the CI runs of `signoff run signoff/negpump.toml` at
 | output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V, extracted | ff_hot, 200 uA | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0043%, extracted | ff_hot | core |
 
-The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 90% to 110% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Three planted faults (a reversed boost polarity and swapped gate phases in the core, and an open drain strap in the layout) were caught by the fault checks of the run at commit 23eaec0, which took 14 minutes on 8 cores. Every row also ran once at eight crossing corners outside CI, and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The block benches add rows for the clock generator (dead time 2.67 ns to 4.44 ns, guards at least 1.27 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V) and the clock generator driving the core after pauses in the request (every window within 90% to 110% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults (a reversed boost polarity and swapped gate phases in the core, an open drain strap in the layout, and a divider unit drawn too narrow, which moves the fitted threshold of the model) were caught by the fault checks of the run at commit 55b8069, which took 12 minutes on 8 cores. Every row also ran once at eight crossing corners outside CI, and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
@@ -91,13 +91,20 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make snapshot` | renders doc/pumpcore_layout.png from the GDS |
 | `make test` | the unit tests of the measurement scripts, the layout, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | every bench at the eight crossing corners of crossings/crossings.toml, outside CI, and the table doc/crossings.rst |
+| `make load-steps` | load steps between 20 uA and 200 uA over 4 ms in the fitted model at each corner, outside CI, into doc/load_steps.csv and doc/load_steps.png |
+| `make efficiency-sweep` | efficiency against load from 1 uA to 250 uA in the fitted model at each corner, with the pump bench of the last sign-off run marked, outside CI, into doc/efficiency.csv and doc/efficiency.png |
+| `make noise` | a .noise estimate of the divider at the comparator input at each corner, outside CI |
+| `make datasheet` | the characteristics table and plots of doc/datasheet.rst from the last `make signoff` and `make crossings`, which it does not run |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
+
+The real-number model is model/negpump.sv with its testbench model/bench.sv. `model_fit.py` fits its parameters from the figures of the core, comparator, clock generator and output-capacitor benches, and `model_bench.py` is the sign-off bench `model`, which runs those benches and the pump bench on the netlists of each corner, fits the model, runs it in Icarus Verilog and prints its agreement with the transistors. The plots and sweeps need matplotlib (requirements-docs.txt), which CI does not install.
 
 The measurement scripts in scripts/ are product code. `reverse_charge.py` finds the output transistors in the netlist of each run by their connectivity and integrates their forward and reverse charge, and `pump_figures.py` gives the windows per crossing, the idle supply current and the peak device stress. Their tests are in tests/.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with the electrical characteristics over corners, crossings and mismatch
 - doc/design_review.rst: the review of the plan, with the test or run that covers each finding
 - doc/design_notes.rst: the design failures met so far, with cause and fix
 - doc/layout.rst: the drawn pump core
