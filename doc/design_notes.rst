@@ -135,3 +135,9 @@ Model above the transistors by about 10 mV
 A divider fault that voids the comparator bench
    A divider tapped one unit too high (tests/cases/faults/divider_tap.patch) moves both thresholds to about -1.2 V. The comparator bench ramps vneg only between -0.97 V and -1.03 V, so it finds no threshold, and the model bench stops with an error instead of failing a row (run build/fault, model bench at tt, ss_cold and ff_hot on a patched copy). The slip would still stop CI, because every comparator row reads not measured, but it is not a clean catch. The planted model fault is therefore divider_width, one lower unit drawn 1.2 um wide, which moves the threshold centre by 17 mV and is caught by model_centre at every corner (run build/dw on a patched copy: -1.0133 V to -1.0135 V). Reversed boost polarity was tried as the model fault as well, and the transistor pump run inside the model bench gave no whole regulation cycle, so that bench also stopped with an error (run build/bp).
 
+Efficiency
+----------
+
+Efficiency stretch at tt
+   The stretch row asks for 50% at tt and 200 uA, which needs the supply current to fall from 231.9 uA to 222 uA (pump bench of the CI run of commit 55b8069, extracted core, 48.15%). The schematic core gives 49.50% in the same bench, so the layout costs 1.35 points. A core bench at tt with the supply charge integrated per device over one period (schematic, on a copy of the project at commit 978e99a) splits the charge beyond the packet, per window, into 0.68 pC through the drv pull-up for the bottom plate, fly and drv parasitics, 0.64 pC in the two boost drivers and their boost capacitors, and 0.47 pC in the three phase drivers. That is about 23 uA at the 12.8 million windows a second of 200 uA. Output and ground switches cut to 60 um and 80 um gave 49.62% on the schematic, because the boost capacitors were unchanged and the switches were not the main load. Adding boost capacitors cut to 6.2 um and 7.1 um and a 20 um drv pull-down gave 49.80% (pump bench at tt and 200 uA, schematic, same copy). With the 1.35 points of the layout that is about 48.5%, so the row was not reached, and the sizes were not changed. 50% would need about half of the boost and driver charge saved, for example by a lower boost swing or by recycling charge between the two sides.
+
