@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// real-number model of the regulated negative rail, ports as the top cell with the load added
 module negpump #(
     // pump core, one window
     parameter real C_FLY = 20.9e-12,
@@ -14,6 +13,7 @@ module negpump #(
     // output capacitor, divider and clamp
     parameter real C_OUT = 400e-12,
     parameter real R_DIVIDER = 440e3,
+    // not fitted, the clamp only acts while en is low
     parameter real R_CLAMP = 2.0e3,
 
     // comparator
@@ -42,7 +42,6 @@ module negpump #(
 
   // charge drawn from vdd since time zero, and windows fired
   real q_supply = 0.0;
-  real q_moved = 0.0;
   integer windows = 0;
 
   // output node
@@ -92,7 +91,6 @@ module negpump #(
     #(T_TURN_ON * NS);
     q = packet(v, vdd) - Q_REVERSE;
     v = v - q / C_OUT;
-    q_moved = q_moved + q;
     q_supply = q_supply + q + Q_DRIVE;
     windows = windows + 1;
   endtask

@@ -433,11 +433,7 @@ def plot_startup(data, marks, path, caption):
     top.legend(fontsize=8, loc="upper right")
     top.grid(alpha=0.3)
 
-    # the deck writes no v(en), so enable is drawn at the instant that it measures on en
-    traces = [("req", data["xdut.req"])]
-    if "en" in data:
-        traces.insert(0, ("en", data["en"]))
-    logic_panel(bottom, micro, traces, supply)
+    logic_panel(bottom, micro, [("en", data["en"]), ("req", data["xdut.req"])], supply)
     bottom.axvline(enable, color="tab:green", linewidth=0.8)
     bottom.axvline(reach, color="tab:red", linewidth=0.8)
     bottom.set_xlabel("time (us)")
@@ -481,7 +477,7 @@ def main(argv=None):
 
         output = vectors(args.signoff / OUTPUT_RUN / "figures.raw", ["vneg", "vdd", "xdut.req", "xdut.pha_in",
                                                                      "xdut.phb_in"])
-        startup = vectors(args.signoff / STARTUP_RUN / "figures.raw", ["vneg", "vdd", "xdut.req"])
+        startup = vectors(args.signoff / STARTUP_RUN / "figures.raw", ["vneg", "vdd", "en", "xdut.req"])
         marks = measures(args.signoff / STARTUP_RUN / "run.log", ["enable_at", "reach_at", "vneg_settled"])
 
         args.doc.mkdir(parents=True, exist_ok=True)

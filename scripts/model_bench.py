@@ -75,7 +75,7 @@ def simulate(name, folder, header, netlist):
         (run / "post.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise Failure(f"{post} failed on the {name} bench: {(done.stderr or done.stdout).strip()[-300:]}")
-    return figures(output, name)
+    return figures(output)
 
 
 def main(argv=None):

@@ -81,7 +81,7 @@ class Parameters:
         }
 
 
-def figures(text, bench="bench"):
+def figures(text):
     """Every 'name = number' line of a bench's output; a name printed twice keeps its last value."""
     found = {}
     for line in text.splitlines():
