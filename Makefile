@@ -2,6 +2,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 
+# shell text of the short commit, marked when the tree differs from it
+COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')
+
 .PHONY: all pump unit layout snapshot signoff test crossings datasheet load-steps efficiency-sweep noise clean
 
 all: pump
@@ -23,7 +26,7 @@ snapshot: layout
 # the commit is kept for the datasheet and read before the run, because the tree can change during it
 signoff: layout
 	@mkdir -p build; \
-	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')" \
+	echo "$(COMMIT)" \
 		> build/signoff.commit; \
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -38,7 +41,7 @@ CROSSING_JOBS ?= 8
 # where a bench gave no value
 # the commit is read before the run, because the tree can change during it
 crossings: layout
-	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')"; \
+	@commit="$(COMMIT)"; \
 	rm -rf build/crossings build/crossings.log; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log; \
@@ -56,7 +59,7 @@ MODEL_JOBS ?= 3
 SIGNOFF_RUN ?= build/signoff/negpump
 
 load-steps efficiency-sweep:
-	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')"; \
+	@commit="$(COMMIT)"; \
 	signoff sim signoff/negpump.toml model --corner tt,ss_cold,ff_hot --out build/model -j 3 && \
 	$(PYTHON) scripts/model_sweeps.py $@ $(MODEL_PARAMETERS) --target "make $@" --commit "$$commit" \
 		-j $(MODEL_JOBS) $(if $(filter efficiency-sweep,$@),--signoff $(SIGNOFF_RUN))

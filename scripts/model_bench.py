@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model_fit import Failure, Model, figures, fit, loop_means
+from pump_figures import amperes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -102,7 +103,7 @@ def main(argv=None):
 
         parameters = fit(results["core"], results["comparator"], results["clkgen"], results["outcap"], vdd)
         model = Model(parameters, folder / "model")
-        means = loop_means(model.run("regulated", vdd, float(LOAD[:-1]) * 1e-6, STOP), vdd, after=SETTLE)
+        means = loop_means(model.run("regulated", vdd, amperes(LOAD), STOP), vdd, after=SETTLE)
         transistors = results["pump"]
         if "vout_mean" not in transistors:
             raise Failure("the pump bench printed no vout_mean")
