@@ -5,7 +5,7 @@ CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 # shell text of the short commit, marked when the tree differs from it
 COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')
 
-.PHONY: all pump unit layout snapshot signoff test crossings datasheet load-steps efficiency-sweep noise clean
+.PHONY: all pump unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise clean
 
 all: pump
 
@@ -30,7 +30,19 @@ signoff: layout
 		> build/signoff.commit; \
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit layout signoff
+# the core bench from a copy of the tree whose path has capital letters, because ngspice folds most control
+# lines to lower case and a bench that names a script through the checkout's path fails there
+MIXED_CASE_DIR := build/MixedCase/Disrev
+
+mixed-case:
+	@rm -rf build/MixedCase; mkdir -p $(MIXED_CASE_DIR); \
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(MIXED_CASE_DIR); \
+	cd $(MIXED_CASE_DIR) && $(KLAYOUT_PYTHON) layout/pumpcore.py && \
+	{ signoff sim signoff/negpump.toml core --corner tt --out build/core > build.log 2>&1; status=$$?; }; \
+	cat build.log; grep -q '^core tt: .*q_phase_pc=' build.log || { echo "mixed-case: the core bench gave no figures"; exit 1; }; \
+	exit $$status
+
+test: unit layout mixed-case signoff
 
 # every bench once at the crossing corners, kept out of make test and CI
 CROSSINGS := ss_hot,ff_cold,ff_hot_lowv,ss_cold_highv,ff_highpass_cold,ff_highpass_hot,ss_lowpass_cold,ss_lowpass_hot

@@ -68,22 +68,27 @@ rout vneg_s vneg 1
 .control
 set num_threads=1
 save i(vout) i(vsup) v(xcore.fly_a) v(xcore.mo_a) v(xcore.ng_a) @m.xclamp.xmcl.msky130_fd_pr__nfet_01v8[id]
-save `python3 $ROOT/scripts/reverse_charge.py --vectors`
-save `python3 $ROOT/scripts/reverse_charge.py --between fly_a vss`
-save `python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd`
+* ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
+* lines and the lists are read back from the run folder
+shell python3 $ROOT/scripts/reverse_charge.py --vectors | dd of=reverse.vectors status=none
+shell python3 $ROOT/scripts/reverse_charge.py --between fly_a vss | dd of=ground.vectors status=none
+shell python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd | dd of=pullup.vectors status=none
+save `cat reverse.vectors`
+save `cat ground.vectors`
+save `cat pullup.vectors`
 run
-write reverse.raw `python3 $ROOT/scripts/reverse_charge.py --vectors`
+write reverse.raw `cat reverse.vectors`
 
 meas tran q_packet integ i(vout) from=$&period_from to=$&period_to
 let packet = abs(q_packet)/2
 
 * core devices are found by what they join, because an extracted core renumbers them
 let ground = 0*time
-foreach finger `python3 $ROOT/scripts/reverse_charge.py --between fly_a vss`
+foreach finger `cat ground.vectors`
   let ground = ground + $finger
 end
 let pullup = 0*time
-foreach finger `python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd`
+foreach finger `cat pullup.vectors`
   let pullup = pullup + $finger
 end
 

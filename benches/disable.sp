@@ -29,9 +29,12 @@ xdut vdd 0 vneg vref clk en negpump
 .control
 set num_threads=1
 save v(vneg) v(en)
-save `python3 $ROOT/scripts/pump_figures.py --vectors`
+* ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
+* lines and the lists are read back from the run folder
+shell python3 $ROOT/scripts/pump_figures.py --vectors | dd of=figures.vectors status=none
+save `cat figures.vectors`
 run
-write figures.raw `python3 $ROOT/scripts/pump_figures.py --vectors`
+write figures.raw `cat figures.vectors`
 quit
 .endc
 

@@ -32,11 +32,15 @@ xdut vdd 0 vneg vref clk en negpump
 .control
 set num_threads=1
 save v(vneg) i(vsup)
-save `python3 $ROOT/scripts/reverse_charge.py --vectors`
-save `python3 $ROOT/scripts/pump_figures.py --vectors`
+* ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
+* lines and the lists are read back from the run folder
+shell python3 $ROOT/scripts/reverse_charge.py --vectors | dd of=reverse.vectors status=none
+shell python3 $ROOT/scripts/pump_figures.py --vectors | dd of=figures.vectors status=none
+save `cat reverse.vectors`
+save `cat figures.vectors`
 run
-write reverse.raw `python3 $ROOT/scripts/reverse_charge.py --vectors`
-write figures.raw `python3 $ROOT/scripts/pump_figures.py --vectors`
+write reverse.raw `cat reverse.vectors`
+write figures.raw `cat figures.vectors`
 quit
 .endc
 

@@ -24,7 +24,10 @@ xdut vdd 0 vneg vref clk en negpump
 .control
 set num_threads=1
 save v(vneg) v(en) v(vdd)
-save `python3 $ROOT/scripts/pump_figures.py --vectors`
+* ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
+* lines and the lists are read back from the run folder
+shell python3 $ROOT/scripts/pump_figures.py --vectors | dd of=figures.vectors status=none
+save `cat figures.vectors`
 run
 meas tran vneg_settled avg v(vneg) from=4.5u to=5.5u
 let half = 0.5*mean(v(vdd))
@@ -33,7 +36,7 @@ meas tran enable_at when v(en)=$&half rise=1
 meas tran reach_at when v(vneg)=$&v90 fall=1
 let startup_us = (reach_at - enable_at)*1e6
 print startup_us
-write figures.raw v(en) `python3 $ROOT/scripts/pump_figures.py --vectors`
+write figures.raw v(en) `cat figures.vectors`
 quit
 .endc
 
