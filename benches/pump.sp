@@ -4,7 +4,11 @@ disrev pump: regulated output from the regulated state
 
 .param iload=200u
 .param tsettle=0.3u
-.param tstop={iload > 100u ? 2.8u : 7.3u}
+* windows sized by loop cycles at the slowest crossing (ss, low passives, 1.62 V, -40 C), where a cycle takes
+* up to 0.31 us at 200 uA and 1.4 us at 20 uA, against the 10 and 4 cycles that the measurement asks for
+.param cycles={iload > 100u ? 13 : 5}
+.param cycle_time={iload > 100u ? 0.31u : 1.4u}
+.param tstop={tsettle + cycles*cycle_time}
 
 * supply, reference and clock, each through a source resistance
 vsup vdd 0 {vdd}

@@ -10,6 +10,7 @@ import numpy as np
 from reverse_charge import DECK, MOS, SUFFIXES, Failure, Netlist, read_raw
 
 CORE = "pumpcore"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / f"{CORE}.spice"
 CLAMP = "clamp"
 COMPARATOR = "comparator"
 DATA = "figures.raw"
@@ -23,7 +24,7 @@ LOAD = "iload"
 SETTLE = 50e-9
 
 # least whole regulation cycles between like states, by load current
-CYCLES = {"200u": 10, "20u": 4}
+CYCLES = {"250u": 10, "200u": 10, "20u": 4}
 
 
 class Place:
@@ -55,6 +56,58 @@ class Place:
         for name, *nodes, model in self.elements:
             if name[0] == "x" and MOS.fullmatch(model) and len(nodes) == 4:
                 yield f"{self.path[-1]}.{name}", model, [self.net(node) for node in nodes]
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", str(text).strip().lower())
+    if not match:
+        raise Failure(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
+
+
+def finger(netlist, cell, words):
+    """Model, gate, body, the drain and source as a pair, length and width of one finger of a transistor."""
+    name, drain, gate, source, body, model = words
+    sizes = netlist.parameters.get(cell, {}).get(name, {})
+    try:
+        width, length = number(sizes["w"]), number(sizes["l"])
+    except KeyError as missing:
+        raise Failure(f"{name} of {cell} states no {missing.args[0]}") from None
+    fingers = number(sizes.get("nf", 1))
+    return model, gate, body, frozenset((drain, source)), round(length, 6), round(width / fingers, 6)
+
+
+def transistors(netlist, cell):
+    _, elements = netlist.subcircuits[cell]
+    return {words[0]: finger(netlist, cell, words) for words in elements
+            if words[0][0] == "x" and len(words) == 6 and MOS.fullmatch(words[-1])}
+
+
+def schematic_names(netlist, cell, reference):
+    """Each transistor of the run's cell named by the one transistor of the schematic with the same model, gate,
+    body, drain and source, length and finger width; a transistor that matches none or several keeps no name."""
+    drawn = transistors(netlist, cell)
+    designed = transistors(reference, cell)
+    names = {}
+    for name, key in drawn.items():
+        if designed.get(name) == key:
+            names[name] = name
+            continue
+        matches = [other for other, value in designed.items() if value == key]
+        names[name] = matches[0] if len(matches) == 1 else None
+    return names
+
+
+def described(where, names):
+    """The device of a figure by its schematic name, with the run's own name where the two differ."""
+    cell, _, name = where.partition(".")
+    if not name or name not in names:
+        return where
+    if names[name] is None:
+        return f"{where}, which no single schematic device matches by nets and size"
+    if names[name] == name:
+        return where
+    return f"{cell}.{names[name]} ({where} as extracted)"
 
 
 def required(netlist):
@@ -106,6 +159,14 @@ def like_states(time, request, level, least):
     if cycles < max(least, 1):
         raise Failure(f"the run holds {cycles} whole regulation cycles, against at least {least}")
     return edges[0], edges[-1], cycles
+
+
+def loop_span(time, request, level, least):
+    """Like states of the loop, or the whole run with no cycle where the request never falls, because the pump
+    then runs at its capacity without a pause."""
+    if np.all(request > level):
+        return time[0], time[-1], 0
+    return like_states(time, request, level, least)
 
 
 def average(time, values, start, stop):
@@ -210,6 +271,8 @@ def main(argv=None):
                              + ", ".join(f"{load}={count}" for load, count in CYCLES.items()) + ")")
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
     parser.add_argument("--no-loop", action="store_true", help="leave out the figures of the regulation loop")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC,
+                        help=f"schematic of the core, whose names the notes give to extracted devices (default {SCHEMATIC.name} of the project)")
     args = parser.parse_args(argv)
     folder = args.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
     load_vector = f"@{args.load.lower()}[current]"
@@ -228,7 +291,8 @@ def main(argv=None):
         level = float(np.median(supply)) / 2
         peaks, well = stress([core, Place(netlist, CLAMP)], data)
         figures = {f"{kind}_v": value for kind, (value, _) in peaks.items()} | {"stress_pwdnw_v": well}
-        notes = [f"largest {kind} at {where}" for kind, (_, where) in peaks.items()]
+        names = schematic_names(netlist, CORE, Netlist.read(args.schematic))
+        notes = [f"largest {kind} at {described(where, names)}" for kind, (_, where) in peaks.items()]
         if not args.no_loop:
             phases = [column(data, core.net(pin)) for pin in WINDOW_PINS]
             request = column(data, Place(netlist, COMPARATOR).net("req"))
@@ -240,10 +304,14 @@ def main(argv=None):
             if load_vector not in data:
                 raise Failure(f"the data has no current of {args.load}")
             load = column(data, load_vector)
-            start, stop, cycles = like_states(time, request, level, least_cycles(float(np.mean(load)), table))
+            start, stop, cycles = loop_span(time, request, level, least_cycles(float(np.mean(load)), table))
             figures |= loop_means(time, start, stop, column(data, core.net(OUTPUT_PORT)), supply, drawn, load)
             figures["cycles"] = cycles
-            notes.append(f"loop means over {cycles} cycles from {start * 1e6:.4f} us to {stop * 1e6:.4f} us")
+            if cycles:
+                notes.append(f"loop means over {cycles} cycles from {start * 1e6:.4f} us to {stop * 1e6:.4f} us")
+            else:
+                notes.append(f"the request never fell, so the means are taken over the whole run from {start * 1e6:.4f} us "
+                             f"to {stop * 1e6:.4f} us")
             idle, span = idle_current(time, drawn, phases, level)
             if idle is None:
                 notes.append("no idle stretch in this run, so idle_ua is not measured")

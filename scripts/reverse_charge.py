@@ -84,10 +84,16 @@ def positional(line):
     return words
 
 
+def parameters(line):
+    return dict(word.split("=", 1) for word in re.sub(r"\s*=\s*", "=", line).split() if "=" in word)
+
+
 class Netlist:
     def __init__(self, lines):
         self.subcircuits = {}
         self.top = []
+        # instance parameters as written, by subcircuit (None at the top) and instance name
+        self.parameters = {}
         stack = []
         for line in lines:
             words = positional(line)
@@ -99,6 +105,7 @@ class Netlist:
                 self.subcircuits.setdefault(name, (ports, elements))
             elif first[0] in "xr" and len(words) > 2:
                 (stack[-1][2] if stack else self.top).append(words)
+                self.parameters.setdefault(stack[-1][0] if stack else None, {})[first] = parameters(line)
 
     @classmethod
     def read(cls, path):

@@ -121,9 +121,20 @@ def test_like_states_with_too_few_cycles_fail():
         pump_figures.like_states(TIME, pulses((100, 130)), LEVEL, 1)
 
 
+def test_loop_span_of_a_request_that_never_falls_is_the_whole_run():
+    start, stop, cycles = pump_figures.loop_span(TIME, np.full_like(TIME, HIGH), LEVEL, 10)
+    assert (start, stop, cycles) == (TIME[0], TIME[-1], 0)
+    # a request that falls once is a loop that paused, and its cycles are counted as before
+    with pytest.raises(Failure, match="0 whole regulation cycles"):
+        pump_figures.loop_span(TIME, pulses((0, 900)), LEVEL, 10)
+    request, _, _ = regulated()
+    assert pump_figures.loop_span(TIME, request, LEVEL, 5)[2] == 5
+
+
 def test_least_cycles_by_load():
     assert pump_figures.least_cycles(200e-6, pump_figures.CYCLES) == 10
     assert pump_figures.least_cycles(20.4e-6, pump_figures.CYCLES) == 4
+    assert pump_figures.least_cycles(250e-6, pump_figures.CYCLES) == 10
     with pytest.raises(Failure, match="no least cycle count"):
         pump_figures.least_cycles(100e-6, pump_figures.CYCLES)
     with pytest.raises(Failure, match="not a load and a cycle count"):
@@ -276,6 +287,65 @@ def test_stress_with_a_nan_fails():
         pump_figures.stress(places(), data)
 
 
+# schematic names of extracted devices
+
+SCHEMATIC = """\
+.subckt pumpcore fly vneg vss
+xmo vneg gate fly well sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr gate fly vneg well sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmw well fly vneg well sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xc fly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends pumpcore
+"""
+
+EXTRACTED = """\
+.subckt pumpcore fly vneg vss
+x0 fly gate vneg well sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.15
+x1 vneg gate fly well sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.15
+x2 vneg fly gate well sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+x3 well fly vneg well sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.15
+x4 fly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends pumpcore
+"""
+
+
+def netlist(text):
+    from reverse_charge import Netlist
+    return Netlist(line.lower() for line in text.splitlines() if line and line[0] != "*")
+
+
+def test_extracted_fingers_take_their_schematic_names():
+    names = pump_figures.schematic_names(netlist(EXTRACTED), "pumpcore", netlist(SCHEMATIC))
+    # drain and source may swap, and each finger of xmo is half its width
+    assert names == {"x0": "xmo", "x1": "xmo", "x2": "xmr", "x3": "xmw"}
+    assert pump_figures.described("xcore.x2", names) == "xcore.xmr (xcore.x2 as extracted)"
+    assert pump_figures.described("xclamp.xmcl", names) == "xclamp.xmcl"
+
+
+def test_a_schematic_core_keeps_its_own_names():
+    names = pump_figures.schematic_names(netlist(SCHEMATIC), "pumpcore", netlist(SCHEMATIC))
+    assert names == {"xmo": "xmo", "xmr": "xmr", "xmw": "xmw"}
+    assert pump_figures.described("xcore.xmo", names) == "xcore.xmo"
+
+
+def test_a_device_of_another_width_or_gate_keeps_no_name():
+    wider = EXTRACTED.replace("as=0.29 ps=2.58 w=1 l=0.15", "as=0.29 ps=2.58 w=2 l=0.15")
+    names = pump_figures.schematic_names(netlist(wider), "pumpcore", netlist(SCHEMATIC))
+    assert names["x2"] is None and names["x0"] == "xmo"
+    assert "no single schematic device" in pump_figures.described("xcore.x2", names)
+    # two schematic devices alike in nets and size leave the extracted one unnamed
+    twin = SCHEMATIC.replace(".ends", "xmw2 vneg fly well well sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.45 pd=10.29 ps=10.29\n.ends")
+    assert pump_figures.schematic_names(netlist(EXTRACTED), "pumpcore", netlist(twin))["x3"] is None
+
+
+def test_a_transistor_without_its_width_fails():
+    with pytest.raises(Failure, match="x1 of pumpcore states no w"):
+        pump_figures.schematic_names(netlist(EXTRACTED.replace("ps=10.29 w=10 l=0.15\nx2", "ps=10.29 l=0.15\nx2")),
+                                     "pumpcore", netlist(SCHEMATIC))
+    with pytest.raises(Failure, match="not a number"):
+        pump_figures.number("ten")
+
+
 # whole script on a run folder
 
 def saved(name):
@@ -329,6 +399,20 @@ def test_main_prints_every_figure(capsys):
     assert float(printed["efficiency_pct"]) == pytest.approx(100 * 0.98 * 200 / (1.8 * 400), rel=1e-3)
     assert float(printed["stress_v"]) == pytest.approx(1.8)
     assert float(printed["stress_pwdnw_v"]) == pytest.approx(3.6)
+
+
+def test_main_reads_a_run_at_capacity(capsys):
+    data = loop_data()
+    data["xdut.req"] = np.full_like(TIME, HIGH)
+    data["vneg"] = np.full_like(TIME, -0.95)
+    folder = run_folder("capacity", data)
+    assert pump_figures.main(["--dir", str(folder)]) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["cycles"]) == 0
+    assert float(printed["vout_mean"]) == pytest.approx(-0.95)
+    assert float(printed["efficiency_pct"]) == pytest.approx(100 * 0.95 * 200 / (1.8 * 400), rel=1e-6)
+    assert "never fell" in out
 
 
 def test_main_with_prefix_and_no_loop(capsys):
