@@ -121,10 +121,16 @@ Direction of the drain current
    ngspice reports a BSIM4 drain current in the direction in which the device conducts, so ``[id]`` has no sign. The reverse-charge measurement saves ``[vds]`` as well and takes the sign from it.
 
 Saved vectors listed by the measurement
-   Sourcing a generated file from .control replaced the circuit, and the output of ``shell`` was mangled. The deck now takes the list of vectors from the measurement script through backquote substitution in its ``save`` and ``write`` lines.
+   Sourcing a generated file from .control replaced the circuit, and the output of ``shell`` was mangled when it went to the log. The list of vectors now comes from the measurement script through a file of the run folder, as the note on a checkout path with capital letters says.
 
 A side that does not fire
    At 20 uA and ff_hot every window of the pump bench's 6 us fell on one side, and the reverse-charge measurement stopped on the side with no forward charge, which voided the whole run. A side that passes no forward charge in the window now has its reverse charge taken against the mean forward charge of the sides that fired, so its leakage reads as a tiny share and a side that conducts only backward still reads as a large one. The run still fails when neither side fires.
+
+Checkout path with capital letters
+   A fresh clone in a folder whose path had capital letters could not run the core, pump, startup or disable bench, because ngspice folds a ``save`` or ``foreach`` line to lower case, the path of the script in its backquotes included, and every pump row read not measured. ngspice keeps the case of lines that begin with ``shell``, ``echo`` or ``write``. Each bench now runs its measurement script on a ``shell`` line that pipes the list of vectors into a file of the run folder, and its ``save`` and ``foreach`` lines read that file back with ``cat``. A redirection with ``>`` on the ``shell`` line was taken by ngspice itself and left the file empty, so the list goes through ``dd``. ``make mixed-case``, part of ``make test``, runs the core bench from a copy of the tree under build/MixedCase.
+
+Pump window at the slowest crossing
+   At the crossing with slow transistors, low passives, 1.62 V and -40 C the 200 uA pump run held 8 loop cycles in its 2.5 us window against the 10 that its measurement asks for, so it gave no figures (``make crossings`` at commit b47005a). The window is now set from a cycle count and the longest cycle seen there, 13 cycles of 0.31 us at 200 uA. A run in which req never falls, as at 250 uA where the pump runs without a pause, is read over the whole window and prints zero cycles.
 
 Model
 -----
