@@ -77,11 +77,16 @@ let h45 = hi - 0.045
 let l29 = lo + 0.029
 let l37 = lo + 0.037
 let l45 = lo + 0.045
+let pfhi = vfall + 0.028 - dv
+let pflo = pfhi - 0.04
+let prlo = vrise - 0.028 - dv
+let prhi = prlo + 0.04
 
 * enable below the threshold, steps of 29, 37 and 45 mV from 1 mV past each threshold,
-* then 10 mV of overdrive at fb from the centre
-alter @vnegs[pwl] = [ 0 $&pl 1.9u $&pl 1.9005u $&ph 2u $&ph 2.2u $&hi 2.2005u $&hi 2.5u $&hi 2.5005u $&h29 2.8u $&h29 2.8005u $&pl 3u $&pl 3.0005u $&lo 3.3u $&lo 3.3005u $&l29 3.6u $&l29 3.6005u $&ph 3.8u $&ph 3.8005u $&hi 4.1u $&hi 4.1005u $&h37 4.4u $&h37 4.4005u $&pl 4.6u $&pl 4.6005u $&lo 4.9u $&lo 4.9005u $&l37 5.2u $&l37 5.2005u $&ph 5.4u $&ph 5.4005u $&hi 5.7u $&hi 5.7005u $&h45 6u $&h45 6.0005u $&pl 6.2u $&pl 6.2005u $&lo 6.5u $&lo 6.5005u $&l45 6.8u $&l45 6.8005u $&ph 7u $&ph 7.0005u $&mid 7.3u $&mid 7.3005u $&odlo 7.6u $&odlo 7.6005u $&pl 7.8u $&pl 7.8005u $&mid 8.1u $&mid 8.1005u $&odhi 8.4u $&odhi ]
-tran 0.1n 8.4u 0 0.2n
+* then 10 mV of overdrive at fb from the centre, then one packet of 40 mV down from 28 mV above the falling
+* threshold and up from 28 mV below the rising one, each level held 300 ns so the comparator has settled
+alter @vnegs[pwl] = [ 0 $&pl 1.9u $&pl 1.9005u $&ph 2u $&ph 2.2u $&hi 2.2005u $&hi 2.5u $&hi 2.5005u $&h29 2.8u $&h29 2.8005u $&pl 3u $&pl 3.0005u $&lo 3.3u $&lo 3.3005u $&l29 3.6u $&l29 3.6005u $&ph 3.8u $&ph 3.8005u $&hi 4.1u $&hi 4.1005u $&h37 4.4u $&h37 4.4005u $&pl 4.6u $&pl 4.6005u $&lo 4.9u $&lo 4.9005u $&l37 5.2u $&l37 5.2005u $&ph 5.4u $&ph 5.4005u $&hi 5.7u $&hi 5.7005u $&h45 6u $&h45 6.0005u $&pl 6.2u $&pl 6.2005u $&lo 6.5u $&lo 6.5005u $&l45 6.8u $&l45 6.8005u $&ph 7u $&ph 7.0005u $&mid 7.3u $&mid 7.3005u $&odlo 7.6u $&odlo 7.6005u $&pl 7.8u $&pl 7.8005u $&mid 8.1u $&mid 8.1005u $&odhi 8.4u $&odhi 8.4005u $&pfhi 8.7u $&pfhi 8.7005u $&pflo 9u $&pflo 9.0005u $&prlo 9.3u $&prlo 9.3005u $&prhi 9.6u $&prhi ]
+tran 0.1n 9.6u 0 0.2n
 let vh = @vdd[dc] / 2
 meas tran glitch max v(req) from=1u to=1.9u
 meas tran f29 trig at=2.50025u targ v(req) val=$&vh fall=1 td=2.5u
@@ -92,6 +97,8 @@ meas tran f45 trig at=5.70025u targ v(req) val=$&vh fall=1 td=5.7u
 meas tran r45 trig at=6.50025u targ v(req) val=$&vh rise=1 td=6.5u
 meas tran fod trig at=7.30025u targ v(req) val=$&vh fall=1 td=7.3u
 meas tran rod trig at=8.10025u targ v(req) val=$&vh rise=1 td=8.1u
+meas tran fpk trig at=8.70025u targ v(req) val=$&vh fall=1 td=8.7u
+meas tran rpk trig at=9.30025u targ v(req) val=$&vh rise=1 td=9.3u
 let delay29_ns = max(f29, r29) * 1e9
 let delay37_ns = max(f37, r37) * 1e9
 let delay45_ns = max(f45, r45) * 1e9
@@ -100,6 +107,11 @@ let start_glitch_v = glitch
 let delay_fall_ns = fod * 1e9
 let delay_rise_ns = rod * 1e9
 print delay29_ns delay37_ns delay45_ns delay_ns delay_fall_ns delay_rise_ns start_glitch_v
+
+* one packet from the settled state
+let delay_packet_fall_ns = fpk * 1e9
+let delay_packet_rise_ns = rpk * 1e9
+print delay_packet_fall_ns delay_packet_rise_ns
 .endc
 
 .end

@@ -64,6 +64,7 @@ module negpump_bench;
     iload = load_first;
     if ($test$plusargs("awake")) dut.awake = 1'b1;
     dut.v = start_level;
+    dut.sensed = start_level;
     lowest = start_level;
     highest = start_level;
     if (enable_at <= 0.0) en = 1'b1;

@@ -23,6 +23,9 @@ BENCHES = {
 }
 LOAD = "200u"
 
+# figures of the pump bench that the model is compared with
+TRANSISTOR_FIGURES = ("vout_mean", "ripple_mv", "windows_per_crossing")
+
 # the model starts in regulation, settles for 2 us and is read over 40 us
 SETTLE = 2e-6
 STOP = 42e-6
@@ -81,7 +84,8 @@ def simulate(name, folder, header, netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fits the real-number model from the block benches of one corner, "
-                                                 "runs it at 200 uA and holds its mean output to the transistors.")
+                                                 "runs it at 200 uA and holds its mean output and ripple to the "
+                                                 "transistors.")
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply of the corner (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -105,8 +109,9 @@ def main(argv=None):
         model = Model(parameters, folder / "model")
         means = loop_means(model.run("regulated", vdd, amperes(LOAD), STOP), vdd, after=SETTLE)
         transistors = results["pump"]
-        if "vout_mean" not in transistors:
-            raise Failure("the pump bench printed no vout_mean")
+        missing = [name for name in TRANSISTOR_FIGURES if name not in transistors]
+        if missing:
+            raise Failure(f"the pump bench printed no {', '.join(missing)}")
 
         printed = {
             "error_mv": abs(means["vout_mean"] - transistors["vout_mean"]) * 1e3,
@@ -114,8 +119,11 @@ def main(argv=None):
             "vout_transistor_v": transistors["vout_mean"],
             "efficiency_pct": means["efficiency_pct"],
             "efficiency_transistor_pct": transistors.get("efficiency_pct", float("nan")),
+            "ripple_error_mv": abs(means["ripple_mv"] - transistors["ripple_mv"]),
             "ripple_mv": means["ripple_mv"],
-            "ripple_transistor_mv": transistors.get("ripple_mv", float("nan")),
+            "ripple_transistor_mv": transistors["ripple_mv"],
+            "windows_per_crossing": means["windows_per_crossing"],
+            "windows_per_crossing_transistor": transistors["windows_per_crossing"],
             "cycles": means["cycles"],
         } | parameters.figures(vdd)
         (folder / "parameters.json").write_text(json.dumps({"vdd": vdd, "parameters": vars(parameters),

@@ -14,17 +14,25 @@ INSTANCE = f"{TOP}.dut"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
-# clock of the clock generator bench, whose run segment holds req high so that both sides fire each period
+# clock of the clock generator bench, whose run segment holds req high so that both sides fire each period; its
+# on-time is that of a window that followed the other side within the shorter half-period of 45% and 55% duty
 CLOCK_PERIOD = 50e-9
+SHORT_HALF = 0.45 * CLOCK_PERIOD
 
 # the output level at which the core bench gives its charge per window
 CORE_LEVEL = -1.0
 
+# overdrive at vneg of the comparator bench's delay steps: 10 mV at fb from the centre, and one packet from 28 mV
+# beyond the threshold that the comparator left last
+CENTRE_OVERDRIVE = 0.01833
+PACKET_START = 0.028
+PACKET_OVERDRIVE = 0.012
+
 # figures that each bench must print for the fit
 NEEDED = {
     "core": ("q_phase_pc", "c_window_pf", "overhead_pct", "reverse_pct", "ron_ohm"),
-    "comparator": ("vth_rise_v", "vth_fall_v", "delay_rise_ns", "delay_fall_ns", "iqhigh", "iqlow", "ioff",
-                   "start_ns", "divider_kohm"),
+    "comparator": ("vth_rise_v", "vth_fall_v", "delay_rise_ns", "delay_fall_ns", "delay_packet_rise_ns",
+                   "delay_packet_fall_ns", "iqhigh", "iqlow", "ioff", "start_ns", "divider_kohm"),
     "clkgen": ("gta_on_ns", "sample_ns", "guard_ns", "run_ua", "idle_ua"),
     "outcap": ("c_out_pf",),
 }
@@ -41,14 +49,16 @@ class Parameters:
     C_FLY: float
     BOTTOM_RATIO: float
     R_OUT: float
-    T_ON: float
     T_TURN_ON: float
+    T_IDLE: float
     Q_REVERSE: float
     Q_DRIVE: float
     C_OUT: float
     R_DIVIDER: float
     V_CENTRE: float
     HYSTERESIS: float
+    TAU_RISE: float
+    TAU_FALL: float
     DELAY_RISE: float
     DELAY_FALL: float
     T_WAKE: float
@@ -56,14 +66,29 @@ class Parameters:
     I_Q_LOW: float
     I_Q_OFF: float
 
-    def packet(self, output, vdd):
-        """Charge that one window moves at an output level, as the model computes it."""
+    def on_time(self, half_period, waited):
+        """On-time of a window in a half-period, opened at the edge or once the other side was idle."""
+        return half_period - self.T_TURN_ON - (self.T_IDLE if waited else 0.0)
+
+    def packet(self, output, vdd, on_time=None):
+        """Charge that one window moves at an output level, as the model computes it, by default in the window of
+        the clock generator bench."""
+        if on_time is None:
+            on_time = self.on_time(SHORT_HALF, waited=True)
+        if on_time <= 0:
+            return -self.Q_REVERSE
         start = -vdd / (1 + self.BOTTOM_RATIO)
-        settled = 1 - math.exp(-self.T_ON / (self.R_OUT * self.C_FLY))
+        settled = 1 - math.exp(-on_time / (self.R_OUT * self.C_FLY))
         return self.C_FLY * max(output - start, 0.0) * settled - self.Q_REVERSE
+
+    def delay(self, rising, start, overdrive):
+        """Comparator delay for a step to an overdrive beyond a threshold from a settled start on its other side."""
+        tau, transport = (self.TAU_RISE, self.DELAY_RISE) if rising else (self.TAU_FALL, self.DELAY_FALL)
+        return transport + tau * math.log((start + overdrive) / overdrive)
 
     def figures(self, vdd):
         """The fitted parameters in the units that the model bench prints."""
+        centre = [self.delay(rising, self.HYSTERESIS / 2, CENTRE_OVERDRIVE) for rising in (True, False)]
         return {
             "q_phase_pc": self.packet(CORE_LEVEL, vdd) * 1e12,
             "c_fly_pf": self.C_FLY * 1e12,
@@ -71,12 +96,14 @@ class Parameters:
             "bottom_ratio_pct": self.BOTTOM_RATIO * 100,
             "reverse_pc": self.Q_REVERSE * 1e12,
             "drive_pc": self.Q_DRIVE * 1e12,
-            "on_ns": self.T_ON * 1e9,
+            "on_ns": self.on_time(SHORT_HALF, waited=True) * 1e9,
             "c_out_pf": self.C_OUT * 1e12,
             "divider_kohm": self.R_DIVIDER * 1e-3,
             "centre_v": self.V_CENTRE,
             "hyst_mv": self.HYSTERESIS * 1e3,
-            "delay_ns": max(self.DELAY_RISE, self.DELAY_FALL) * 1e9,
+            "delay_ns": max(centre) * 1e9,
+            "tau_rise_ns": self.TAU_RISE * 1e9,
+            "tau_fall_ns": self.TAU_FALL * 1e9,
             "iq_ua": max(self.I_Q_HIGH, self.I_Q_LOW) * 1e6,
         }
 
@@ -99,6 +126,23 @@ def needed(found, bench):
         if not math.isfinite(found[name]):
             raise Failure(f"the {bench} bench printed {name} = {found[name]}")
     return found
+
+
+def comparator_pole(centre_delay, packet_delay, hysteresis):
+    """Time constant and transport delay of one direction of the comparator, from its delay for 10 mV at fb from
+    the centre and for one packet from the settled state.
+
+    The first stage is taken as one pole on vneg, so a step from a settled start s beyond the threshold to an
+    overdrive d past it takes t0 + tau ln((s + d) / d)."""
+    centre = math.log((hysteresis / 2 + CENTRE_OVERDRIVE) / CENTRE_OVERDRIVE)
+    packet = math.log((PACKET_START + PACKET_OVERDRIVE) / PACKET_OVERDRIVE)
+    tau = (packet_delay - centre_delay) / (packet - centre)
+    transport = centre_delay - tau * centre
+    if not (tau > 0 and transport >= 0):
+        raise Failure(f"the comparator delays of {centre_delay * 1e9:.3g} ns from the centre and "
+                      f"{packet_delay * 1e9:.3g} ns for one packet give a time constant of {tau * 1e9:.3g} ns and a "
+                      f"transport delay of {transport * 1e9:.3g} ns")
+    return tau, transport
 
 
 def fit(core, comparator, clkgen, outcap, vdd):
@@ -140,14 +184,24 @@ def fit(core, comparator, clkgen, outcap, vdd):
     fall = comparator["vth_fall_v"]
     if not rise > fall:
         raise Failure(f"the comparator's rising threshold {rise} V is not above its falling threshold {fall} V")
+    tau_rise, delay_rise = comparator_pole(comparator["delay_rise_ns"] * 1e-9,
+                                           comparator["delay_packet_rise_ns"] * 1e-9, rise - fall)
+    tau_fall, delay_fall = comparator_pole(comparator["delay_fall_ns"] * 1e-9,
+                                           comparator["delay_packet_fall_ns"] * 1e-9, rise - fall)
+
+    # a window that follows the other side opens once that side is idle, T_IDLE after the edge
+    turn_on = (clkgen["sample_ns"] + clkgen["guard_ns"]) * 1e-9
+    idle = SHORT_HALF - on_time - turn_on
+    if not idle >= 0:
+        raise Failure(f"the clock generator's on-time of {clkgen['gta_on_ns']} ns and turn-on of "
+                      f"{turn_on * 1e9:.3g} ns do not fit in a half-period of {SHORT_HALF * 1e9:.3g} ns")
 
     return Parameters(
-        C_FLY=c_fly, BOTTOM_RATIO=bottom_ratio, R_OUT=r_out, T_ON=on_time,
-        T_TURN_ON=(clkgen["sample_ns"] + clkgen["guard_ns"]) * 1e-9,
+        C_FLY=c_fly, BOTTOM_RATIO=bottom_ratio, R_OUT=r_out, T_TURN_ON=turn_on, T_IDLE=idle,
         Q_REVERSE=forward * reverse_share, Q_DRIVE=drive,
         C_OUT=outcap["c_out_pf"] * 1e-12, R_DIVIDER=comparator["divider_kohm"] * 1e3,
         V_CENTRE=(rise + fall) / 2, HYSTERESIS=rise - fall,
-        DELAY_RISE=comparator["delay_rise_ns"] * 1e-9, DELAY_FALL=comparator["delay_fall_ns"] * 1e-9,
+        TAU_RISE=tau_rise, TAU_FALL=tau_fall, DELAY_RISE=delay_rise, DELAY_FALL=delay_fall,
         T_WAKE=comparator["start_ns"] * 1e-9,
         I_Q_HIGH=-comparator["iqhigh"] + clkgen["idle_ua"] * 1e-6,
         I_Q_LOW=-comparator["iqlow"] + clkgen["idle_ua"] * 1e-6,
@@ -215,7 +269,8 @@ def read_table(path):
 
 
 def loop_means(records, vdd, after=0.0, before=math.inf, least=10):
-    """Mean output, supply current, efficiency and ripple between the first and last rising edges of req in a span."""
+    """Mean output, supply current, efficiency, ripple and windows per crossing between the first and last rising
+    edges of req in a span."""
     inside = np.flatnonzero((records["time_s"] >= after) & (records["time_s"] <= before))
     if len(inside) < least + 1:
         raise Failure(f"the model run holds {max(len(inside) - 1, 0)} whole regulation cycles between "
@@ -230,5 +285,6 @@ def loop_means(records, vdd, after=0.0, before=math.inf, least=10):
         "efficiency_pct": 100 * delivered / (vdd * drawn),
         "ripple_mv": 1e3 * float(np.max(records["highest_v"][first + 1:last + 1])
                                  - np.min(records["lowest_v"][first + 1:last + 1])),
+        "windows_per_crossing": float(records["windows"][last] - records["windows"][first]) / (last - first),
         "cycles": int(last - first),
     }

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,12 +8,19 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from model_fit import Failure, Model, Parameters, figures, fit, loop_means, read_table  # noqa: E402
+from model_fit import (CENTRE_OVERDRIVE, PACKET_OVERDRIVE, PACKET_START, SOURCES, Failure, Model,  # noqa: E402
+                       Parameters, comparator_pole, figures, fit, loop_means, read_table)
 
 VDD = 1.8
 
 # a pump with known physics, written out as its benches would print it
-KNOWN = {"c_fly": 20e-12, "ratio": 0.02, "r_out": 40.0, "on": 16e-9, "reverse": 0.01, "overhead": 0.10}
+KNOWN = {"c_fly": 20e-12, "ratio": 0.02, "r_out": 40.0, "on": 16e-9, "reverse": 0.01, "overhead": 0.10,
+         "tau_rise": 5e-9, "transport_rise": 11e-9, "tau_fall": 9e-9, "transport_fall": 7e-9}
+HYSTERESIS = 0.02
+
+
+def step_delay(tau, transport, start, overdrive):
+    return transport + tau * math.log((start + overdrive) / overdrive)
 
 
 def bench_output(known=KNOWN, vdd=VDD):
@@ -22,8 +30,12 @@ def bench_output(known=KNOWN, vdd=VDD):
     net = slope * (-1.0 - start) * (1 - known["reverse"])
     core = {"q_phase_pc": net * 1e12, "c_window_pf": slope * 1e12, "overhead_pct": known["overhead"] * 100,
             "reverse_pct": known["reverse"] * 100, "ron_ohm": known["r_out"]}
-    comparator = {"vth_rise_v": -0.99, "vth_fall_v": -1.01, "delay_rise_ns": 12.0, "delay_fall_ns": 14.0,
-                  "iqhigh": -5e-6, "iqlow": -4e-6, "ioff": -1e-10, "start_ns": 400.0, "divider_kohm": 440.0}
+    comparator = {"vth_rise_v": -0.99, "vth_fall_v": -1.01, "iqhigh": -5e-6, "iqlow": -4e-6, "ioff": -1e-10,
+                  "start_ns": 400.0, "divider_kohm": 440.0}
+    for direction in ("rise", "fall"):
+        tau, transport = known[f"tau_{direction}"], known[f"transport_{direction}"]
+        comparator[f"delay_{direction}_ns"] = step_delay(tau, transport, HYSTERESIS / 2, CENTRE_OVERDRIVE) * 1e9
+        comparator[f"delay_packet_{direction}_ns"] = step_delay(tau, transport, PACKET_START, PACKET_OVERDRIVE) * 1e9
     clkgen = {"gta_on_ns": known["on"] * 1e9, "sample_ns": 1.9, "guard_ns": 1.4, "run_ua": 6.32, "idle_ua": 0.32}
     outcap = {"c_out_pf": 400.0}
     return core, comparator, clkgen, outcap
@@ -45,12 +57,15 @@ def test_fit_recovers_known_parameters():
     assert parameters.C_FLY == pytest.approx(KNOWN["c_fly"], rel=1e-6)
     assert parameters.BOTTOM_RATIO == pytest.approx(KNOWN["ratio"], rel=1e-6)
     assert parameters.R_OUT == KNOWN["r_out"]
-    assert parameters.T_ON == pytest.approx(KNOWN["on"])
     assert parameters.T_TURN_ON == pytest.approx(3.3e-9)
+    assert parameters.T_IDLE == pytest.approx(22.5e-9 - 16e-9 - 3.3e-9)
+    assert parameters.on_time(22.5e-9, waited=True) == pytest.approx(KNOWN["on"])
     assert parameters.V_CENTRE == pytest.approx(-1.0)
     assert parameters.HYSTERESIS == pytest.approx(0.02)
-    assert parameters.DELAY_RISE == pytest.approx(12e-9)
-    assert parameters.DELAY_FALL == pytest.approx(14e-9)
+    assert parameters.TAU_RISE == pytest.approx(5e-9, rel=1e-6)
+    assert parameters.TAU_FALL == pytest.approx(9e-9, rel=1e-6)
+    assert parameters.DELAY_RISE == pytest.approx(11e-9, rel=1e-6)
+    assert parameters.DELAY_FALL == pytest.approx(7e-9, rel=1e-6)
     assert parameters.I_Q_HIGH == pytest.approx(5.32e-6)
     assert parameters.I_Q_LOW == pytest.approx(4.32e-6)
     assert parameters.C_OUT == pytest.approx(400e-12)
@@ -75,6 +90,43 @@ def test_fit_names_a_missing_figure():
     core, comparator, clkgen, outcap = bench_output()
     del core["c_window_pf"]
     with pytest.raises(Failure, match="core bench printed no c_window_pf"):
+        fit(core, comparator, clkgen, outcap, VDD)
+
+
+def test_fall_delay_fit_recovers_a_known_pole():
+    centre = step_delay(12e-9, 4e-9, HYSTERESIS / 2, CENTRE_OVERDRIVE)
+    packet = step_delay(12e-9, 4e-9, PACKET_START, PACKET_OVERDRIVE)
+    assert comparator_pole(centre, packet, HYSTERESIS) == pytest.approx((12e-9, 4e-9), rel=1e-9)
+
+    # the packet step starts further from the threshold, so it is the slower one; swapped, the fit fails
+    assert packet > centre
+    with pytest.raises(Failure, match="time constant"):
+        comparator_pole(packet, centre, HYSTERESIS)
+
+
+def test_fit_keeps_rise_and_fall_apart():
+    core, comparator, clkgen, outcap = bench_output(KNOWN | {"tau_rise": 9e-9, "tau_fall": 5e-9,
+                                                             "transport_rise": 7e-9, "transport_fall": 11e-9})
+    parameters = fit(core, comparator, clkgen, outcap, VDD)
+    assert (parameters.TAU_RISE, parameters.TAU_FALL) == pytest.approx((9e-9, 5e-9), rel=1e-6)
+    assert (parameters.DELAY_RISE, parameters.DELAY_FALL) == pytest.approx((7e-9, 11e-9), rel=1e-6)
+
+
+def test_fit_needs_the_packet_fall_delay():
+    core, comparator, clkgen, outcap = bench_output()
+    del comparator["delay_packet_fall_ns"]
+    with pytest.raises(Failure, match="comparator bench printed no delay_packet_fall_ns"):
+        fit(core, comparator, clkgen, outcap, VDD)
+
+
+def test_fit_refuses_a_garbled_packet_fall_delay():
+    core, comparator, clkgen, outcap = bench_output()
+    text = "\n".join(f"{name} = {value}" for name, value in comparator.items() if name != "delay_packet_fall_ns")
+    garbled = figures(text + "\ndelay_packet_fall_ns = 1.75.3e+01\n")
+    with pytest.raises(Failure, match="printed no delay_packet_fall_ns"):
+        fit(core, garbled, clkgen, outcap, VDD)
+    comparator["delay_packet_fall_ns"] = float("inf")
+    with pytest.raises(Failure, match="delay_packet_fall_ns = inf"):
         fit(core, comparator, clkgen, outcap, VDD)
 
 
@@ -139,10 +191,89 @@ def test_model_moves_one_packet(tmp_path):
     parameters.R_DIVIDER = 1e15
     model = Model(parameters, tmp_path)
 
-    # above the rising threshold, so one window fires on the clock edge at 35 ns and req falls before the next
+    # above the rising threshold, so req rises in the low half before the first edge at 35 ns, which gives no
+    # window because the half-period is not known yet; side b fires at 60 ns and req falls before 85 ns
     start = -0.985
     records, wave = model.run("packet", VDD, 0.0, 100e-9, start=start, wave_every=1e-9)
     assert wave["windows"][-1] == 1
-    expected = start - parameters.packet(start, VDD) / parameters.C_OUT
+    on_time = parameters.on_time(25e-9, waited=False)
+    expected = start - parameters.packet(start, VDD, on_time) / parameters.C_OUT
     assert wave["vneg_v"][-1] == pytest.approx(expected, abs=2e-5)
     assert wave["vneg_v"][-1] < start
+
+
+def test_shortened_window_moves_the_packet_of_its_on_time(tmp_path):
+    # a slow flying capacitor and a large output capacitor, so that req stays high and the on-time shows
+    parameters = fit(*bench_output(KNOWN | {"r_out": 400.0}), VDD)
+    parameters.R_DIVIDER = 1e15
+    parameters.C_OUT = 10e-9
+    model = Model(parameters, tmp_path)
+    records, wave = model.run("short", VDD, 0.0, 100e-9, start=-0.9, wave_every=1e-9)
+    assert wave["windows"][-1] == 2
+
+    # the first window opens at the edge at 60 ns, the second waits for side b to be idle after the edge at 85 ns
+    first = np.flatnonzero(wave["windows"] == 1)[0]
+    second = np.flatnonzero(wave["windows"] == 2)[0]
+    before, between, after = wave["vneg_v"][first - 1], wave["vneg_v"][second - 1], wave["vneg_v"][-1]
+    full = parameters.on_time(25e-9, waited=False)
+    short = parameters.on_time(25e-9, waited=True)
+    assert short == pytest.approx(full - parameters.T_IDLE)
+    assert (before - between) * parameters.C_OUT == pytest.approx(parameters.packet(before, VDD, full), rel=1e-4)
+    assert (between - after) * parameters.C_OUT == pytest.approx(parameters.packet(between, VDD, short), rel=1e-4)
+
+    # about 4 time constants against 3.6, so the shortened window moves clearly less
+    assert parameters.packet(between, VDD, short) < 0.97 * parameters.packet(between, VDD, full)
+
+
+SCHEDULE = """`timescale 1ns / 1ps
+module schedule;
+  real vdd = 1.8, vss = 0.0, vref = 1.2, iload = 0.0, vneg;
+  logic clk = 1'b0;
+  logic en = 1'b1;
+  negpump dut (.vdd(vdd), .vss(vss), .vref(vref), .iload(iload), .clk(clk), .en(en), .vneg(vneg));
+  initial begin
+    #10;
+    forever #25 clk = ~clk;
+  end
+  initial begin
+    force dut.req = 1'b0;
+    dut.v = -1.0;
+{steps}
+    #1 $display("windows = %0d", dut.windows);
+    $finish;
+  end
+endmodule
+"""
+
+
+def windows_for(tmp_path, schedule, stop):
+    """Windows fired for req forced to a schedule of (time in ns, level) against a clock that rises at 35 ns and
+    every 50 ns after."""
+    steps, now = [], 0
+    for time, level in schedule:
+        steps.append(f"    #{time - now} force dut.req = 1'b{level};")
+        now = time
+    steps.append(f"    #{stop - now};")
+    source = tmp_path / "schedule.sv"
+    source.write_text(SCHEDULE.replace("{steps}", "\n".join(steps)))
+    program = tmp_path / "schedule.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "schedule", "-o", str(program), str(SOURCES[0]), str(source)],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True)
+    return int(figures(done.stdout)["windows"])
+
+
+@pytest.mark.parametrize("schedule, count", [
+    # rises in side a's half: side b's latch takes it, b fires at 60 ns and a follows at 85 ns; req falls in a's
+    # half, so b's latch drops it before 110 ns
+    ([(45, 1), (105, 0)], 2),
+    # a pulse inside one half-period reaches only the latch that is transparent then, and is gone by its edge
+    ([(45, 1), (55, 0)], 0),
+    ([(65, 1), (80, 0)], 0),
+    # rises in side b's half: a fires at 85 ns and b's latch has lost it by 110 ns
+    ([(65, 1), (95, 0)], 1),
+    # held from side a's half across the edges at 60, 85, 110 and 135 ns, and dropped by b's latch before 160 ns
+    ([(40, 1), (150, 0)], 4),
+])
+def test_request_schedule_gives_its_window_count(tmp_path, schedule, count):
+    assert windows_for(tmp_path, schedule, 200) == count
