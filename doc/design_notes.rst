@@ -135,8 +135,11 @@ Pump window at the slowest crossing
 Model
 -----
 
-Model above the transistors by about 10 mV
-   At 200 uA the fitted model reads 9 mV to 12 mV above the pump bench (-0.994 V against -1.005 V at tt, run build/work/model/probe, extracted core) and its ripple is 51 mV against 72 mV. In the pump bench req rises about 9 ns before the first window and falls only about 34 ns after it, so 1.8 windows fire per crossing on average. The comparator has not settled high when the packet arrives, and it takes far longer to fall than from the settled steps of its own bench (10 ns to 14 ns for 10 mV of overdrive at fb), which the model's delay is fitted from. The model therefore fires one window per crossing. The error is well inside the 40 mV row, so the model keeps the delay of the comparator bench and the difference is stated beside the agreement figures.
+One window per crossing in the model
+   The first fitted model read 11.6 mV above the pump bench at tt and 200 uA (-0.9935 V against -1.0051 V) and its ripple was 50.9 mV against 71.8 mV, because it fired exactly one window per crossing where the transistors fired two (model bench, run build/work/base_tt, core extracted, other blocks schematic). Its comparator switched a fixed delay after vneg crossed a threshold, fitted from steps that start at the centre of the thresholds. In the loop the first packet leaves vneg only 3 mV to 13 mV below the falling threshold, and the load brings it back at 0.5 mV/ns, so the comparator has often not fallen by the next clock edge. Steps from a settled state show that the delay grows with the distance from which a step starts. For 18.3 mV of overdrive the fall takes 10.6 ns from the centre and 14.0 ns from 28 mV above the falling threshold, and after a packet that arrives 15 mV above the rising threshold req does not fall while the load ramps vneg back up (comparator bench at tt with added steps, run build/work/scratch, schematic). The model's comparator now sees vneg through one pole, with a time constant and a transport delay for each direction, fitted from the step of 10 mV at fb and from a new step of one packet, 40 mV from 28 mV beyond the threshold. At tt the fall gets 8.6 ns and 7.3 ns and the rise 4.8 ns and 11.7 ns. With it the model reads within 1.6 mV to 4.4 mV of the pump bench at 200 uA and its ripple within 2.5 mV to 6.0 mV over tt, ss_cold and ff_hot (model bench, runs build/work/model_tt, build/work/model_ss_cold and build/work/model_ff_hot, core extracted, other blocks schematic). It fires 1.75, 2.05 and 2.0 windows per crossing against 1.96, 2.58 and 1.78 on transistors, and its mean output moves by 1.4 mV to 3.8 mV between 20 uA and 200 uA instead of 11 mV to 15 mV (model, the same parameters, run build/work/scratch).
+
+Windows inside a half-period
+   The transistors were taken to start a window when req rises inside a half-period. In the pump bench at tt every output-switch window began 3.3 ns or 6.8 ns after a clock edge (run build/work/base_tt, core extracted, other blocks schematic), because each side's request latch is opaque during its own half-period and a request that arrives then waits for the next edge. The shorter windows, 18.8 ns against 22.4 ns, are those that wait for the other side to become idle. The model opens each window a turn-on time after its gate opens, holds it to the end of the half-period, and takes the idle time of the other side from the on-time of the clock generator bench. A window that waited moves the packet of its shorter on-time, which at 20 MHz is still settled to far below 1%.
 
 A divider fault that voids the comparator bench
    A divider tapped one unit too high (tests/cases/faults/divider_tap.patch) moves both thresholds to about -1.2 V. The comparator bench ramps vneg only between -0.97 V and -1.03 V, so it finds no threshold, and the model bench stops with an error instead of failing a row (run build/fault, model bench at tt, ss_cold and ff_hot on a patched copy). The slip would still stop CI, because every comparator row reads not measured, but it is not a clean catch. The planted model fault is therefore divider_width, one lower unit drawn 1.2 um wide, which moves the threshold centre by 17 mV and is caught by model_centre at every corner (run build/dw on a patched copy: -1.0133 V to -1.0135 V). Reversed boost polarity was tried as the model fault as well, and the transistor pump run inside the model bench gave no whole regulation cycle, so that bench also stopped with an error (run build/bp).
