@@ -76,7 +76,7 @@ class Parameters:
         if on_time is None:
             on_time = self.on_time(SHORT_HALF, waited=True)
         if on_time <= 0:
-            return -self.Q_REVERSE
+            return 0.0
         start = -vdd / (1 + self.BOTTOM_RATIO)
         settled = 1 - math.exp(-on_time / (self.R_OUT * self.C_FLY))
         return self.C_FLY * max(output - start, 0.0) * settled - self.Q_REVERSE

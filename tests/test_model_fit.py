@@ -112,6 +112,16 @@ def test_fit_keeps_rise_and_fall_apart():
     assert (parameters.DELAY_RISE, parameters.DELAY_FALL) == pytest.approx((7e-9, 11e-9), rel=1e-6)
 
 
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_printed_delay_is_the_slower_direction(slower):
+    known = KNOWN | {f"tau_{slower}": 20e-9}
+    core, comparator, clkgen, outcap = bench_output(known)
+    printed = fit(core, comparator, clkgen, outcap, VDD).figures(VDD)
+    assert printed["delay_ns"] == pytest.approx(comparator[f"delay_{slower}_ns"], rel=1e-6)
+    assert printed["delay_ns"] == pytest.approx(max(comparator["delay_rise_ns"], comparator["delay_fall_ns"]),
+                                                rel=1e-6)
+
+
 def test_fit_needs_the_packet_fall_delay():
     core, comparator, clkgen, outcap = bench_output()
     del comparator["delay_packet_fall_ns"]
@@ -221,7 +231,7 @@ def test_shortened_window_moves_the_packet_of_its_on_time(tmp_path):
     assert (before - between) * parameters.C_OUT == pytest.approx(parameters.packet(before, VDD, full), rel=1e-4)
     assert (between - after) * parameters.C_OUT == pytest.approx(parameters.packet(between, VDD, short), rel=1e-4)
 
-    # about 4 time constants against 3.6, so the shortened window moves clearly less
+    # 2.7 time constants against 2.3, so the shortened window moves clearly less
     assert parameters.packet(between, VDD, short) < 0.97 * parameters.packet(between, VDD, full)
 
 
