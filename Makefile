@@ -5,7 +5,7 @@ CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 # shell text of the short commit, marked when the tree differs from it
 COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')
 
-.PHONY: all pump unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise clean
+.PHONY: all pump unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise core-without-overlap clean
 
 all: pump
 
@@ -79,6 +79,21 @@ load-steps efficiency-sweep:
 # .noise estimate of the divider at the comparator input, kept out of make test and CI
 noise:
 	signoff sim crossings/crossings.toml noise --corner tt,ss_cold,ff_hot --out build/noise -j 3
+
+# core bench at three corners on the extracted core as it is and without the capacitor between fly and drv of each
+# side, Magic's metal4 over metal3 across the flying plates that the MiM model already counts; kept out of CI
+OVERLAP := build/core-without-overlap
+OVERLAP_JOBS ?= 3
+
+core-without-overlap: layout
+	@rm -rf $(OVERLAP); mkdir -p $(OVERLAP); \
+	signoff extract signoff/negpump.toml pumpcore --out $(OVERLAP)/extract --to $(OVERLAP)/extract && \
+	cp $(OVERLAP)/extract/pumpcore.spice $(OVERLAP)/pumpcore.extracted.spice && \
+	$(PYTHON) scripts/without_overlap.py $(OVERLAP)/pumpcore.extracted.spice $(OVERLAP)/pumpcore.stripped.spice && \
+	for netlist in extracted stripped; do \
+		signoff sim overlap/core.toml core --corner tt,ss_cold,ff_hot -D netlist=$$netlist \
+			--out $(OVERLAP)/$$netlist -j $(OVERLAP_JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

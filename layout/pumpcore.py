@@ -1,18 +1,46 @@
+import argparse
 import math
 import os
 import sys
+from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
 import klayout.db as db
 
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "spice/pumpcore.spice"
 TECH = "sky130A/libs.tech/magic/sky130A.tech"
 METALS = ["LI", "MET1", "MET2", "MET3", "MET4", "MET5"]
 DRAWN = ["DNWELL", "NWELL", "DIFF", "TAP", "POLY", "CONT", "NPC", "NSDM", "PSDM", "MCON",
          "VIA1", "VIA2", "VIA3", "VIA4", "CAPM", *METALS]
 NEEDED = DRAWN + [metal + purpose for metal in METALS for purpose in ("TXT", "PIN")]
 GRID = 5  # nm
+
+# schematic
+SUBCKT = "pumpcore"
+SIDES = "ab"
+MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet", "sky130_fd_pr__cap_mim_m3_1": "mim"}
+TERMINALS = {"nfet": 4, "pfet": 4, "mim": 2}
+REQUIRED = {"nfet": {"w", "l", "ad", "as", "pd", "ps"}, "pfet": {"w", "l", "ad", "as", "pd", "ps"}, "mim": {"w", "l"}}
+OPTIONAL = {"nfet": {"nf"}, "pfet": {"nf"}, "mim": set()}
+
+# devices of one side, named without the x and the side letter
+DEVICES = {
+    # final stage and flying capacitor
+    "mdp": "pfet", "mdn": "nfet", "cfly": "mim",
+    # output switch, p-well switches, restorer, boost capacitor and driver
+    "mo": "nfet", "mbf": "nfet", "mbv": "nfet", "mor": "nfet", "cbo": "mim",
+    "mop1": "pfet", "mon1": "nfet", "mop2": "pfet", "mon2": "nfet",
+    # ground switch, n-well switches, restorer, boost capacitor and driver
+    "mg": "pfet", "mwf": "pfet", "mwv": "pfet", "mgr": "pfet", "cbg": "mim",
+    "mgp1": "pfet", "mgn1": "nfet", "mgp2": "pfet", "mgn2": "nfet",
+}
+
+# stated junctions may be rounded to two decimals or four significant digits
+JUNCTION_RELATIVE = 0.002
+JUNCTION_ABSOLUTE = 0.005
 
 # rules, um
 LICON = 0.17
@@ -36,12 +64,13 @@ PTAP_NWELL = 0.2     # diff/tap.11 asks 0.13
 CAPM_M3 = 0.14       # capm.3
 CAPM_VIA3 = 0.14     # capm.4
 
-# mos: gate bar above the diffusion, source bus below, drain bus above the bar
+# mos: gate bar above the diffusion, one bus below and one above the bar
 BAR_GAP = 0.2        # puts the gate contacts 0.25 from p-diffusion, licon.9 asks 0.235
 BAR = LICON + 2 * POLY_LICON
 PAD = 0.6            # gate pad left of the diffusion
-SOURCE_GAP = 0.2
-DRAIN_GAP = 0.6
+PAD_WIDTH = 0.4
+BELOW_GAP = 0.2
+ABOVE_GAP = 0.6
 
 # (cut, size, space, enclosure) between neighbouring metals
 CUTS = {
@@ -51,34 +80,6 @@ CUTS = {
     "MET3": ("VIA3", 0.2, 0.2, 0.09),
     "MET4": ("VIA4", 0.8, 0.8, 0.31),
 }
-
-# device sizes as in spice/pumpcore.spice, without the side letter: kind, total width, length, fingers
-SIZES = {
-    # final stage
-    "mdp": ("pfet", 40, 0.18, 4),
-    "mdn": ("nfet", 30, 0.15, 6),
-    # output switch, p-well switches, restorer
-    "mo": ("nfet", 100, 0.15, 10),
-    "mbf": ("nfet", 16, 0.15, 2),
-    "mbv": ("nfet", 16, 0.15, 2),
-    "mor": ("nfet", 1, 0.15, 1),
-    # output switch boost driver
-    "mop1": ("pfet", 6, 0.18, 1),
-    "mon1": ("nfet", 3, 0.15, 1),
-    "mop2": ("pfet", 24, 0.18, 4),
-    "mon2": ("nfet", 12, 0.15, 4),
-    # ground switch, n-well switches, restorer
-    "mg": ("pfet", 120, 0.18, 12),
-    "mwf": ("pfet", 16, 0.18, 2),
-    "mwv": ("pfet", 16, 0.18, 2),
-    "mgr": ("pfet", 8, 0.18, 2),
-    # ground switch boost driver
-    "mgp1": ("pfet", 6, 0.18, 1),
-    "mgn1": ("nfet", 3, 0.15, 1),
-    "mgp2": ("pfet", 24, 0.18, 4),
-    "mgn2": ("nfet", 12, 0.15, 4),
-}
-CAPS = {"cfly": 100, "cbo": 7.8, "cbg": 8.7}  # side of the square mim, um
 
 # buses of the devices that carry the transfer current, several mA at the peak
 CARRIERS = ("mdp", "mdn", "mo", "mg")
@@ -94,17 +95,169 @@ ROW_GAP = 0.6        # keeps n+ and p+ implants of facing rings 0.38 um apart
 ISOLATION = TAP + PTAP_NWELL + DNWELL_IN + DNWELL_OUT
 WELL = TAP + WELL_PDIFF
 DNWELL_NWELL = 4.5   # nwell.7
+NWELL_MARGIN = 0.5
 
-# floorplan of side a in um, with the flying capm at 0..100 in x and y
-COLUMN = 101.5       # switches and final stage, next to the plate's edge
-SWITCH_TOP = 97.5
-DRIVE_BOTTOM = 2.0
+# switch wells
+LANE_GAP = 0.4       # fly lane above the first well switch
+LANE = 0.5
+FLY_INSET = 0.15     # fly stack over the lane
+FLY_WIDTH = 1.3
+FLY_RISE = 0.8
+COMMON_INSET = 0.1
+PAD_DROP = 0.4       # gate pads reach down beside the diffusion to their metal2
+GATE_RISE = 0.55
+GATE_LINE = 0.6
+JOINT_GAP = 0.3      # gate joint outside the well
+JOINT = 0.8
+
+# boost drivers
 CAP_GAP = 1.6        # gate joint to boost capm, as unrelated metal3 keeps 1.34 um from capm
 CAP_DROP = 0.6       # boost capm below the row top, clear of the vdd bar
+CAP_REACH = 1.0      # metal4 from the joint onto the boost top plate
+LINK_OVERLAP = 0.3
+RISER_INSET = 0.8    # metal2 riser between the inverters
+RISER = 0.5
+INPUT_DROP = 0.6
+OUTPUT_WIDTH = 2.0
+PLATE_OVERLAP = 0.5  # metal3 strap onto a bottom plate
+
+# final stage
+FINAL_GAP = 1.0
+FOOT = 0.45
+JOIN_DROP = 1.0
+JOIN = 0.4
+
+# floorplan of side a, with the flying capm's lower left corner at the origin
+PLATE_TAP_GAP = 0.5  # substrate ring outside the bottom plate
+COLUMN_GAP = 1.5     # switches and final stage, next to the plate's edge
+SWITCH_DROP = 2.5
+DRIVE_BOTTOM = 2.0
+TAB_OVERLAP = 1.0    # metal4 tabs onto the flying plate
+DRIVER_GAP = 1.0
+RAIL_GAP = 0.6
 RAIL = 2.0
-BOTTOM = -CAPM_M3
-TOP = 100 + CAPM_M3
+TIE = 1.0
+TIE_GAP = 1.0
+VDD_BAR_GAP = 0.9
+VDD_BAR = 1.5
+CHANNEL_GAP = 1.1    # vss channel below the isolated well
+CHANNEL = 2.5
+CHANNEL_TAP_INSET = 0.75
+CROSSING_GAP = 0.5
 PIN = 0.5
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    w: float
+    l: float
+    nf: int = 1
+    drain: str = ""    # net without the side letter
+    source: str = ""
+    ad: float = 0.0
+    as_: float = 0.0
+    pd: float = 0.0
+    ps: float = 0.0
+
+    def names(self, short):
+        return " and ".join(f"x{short}{side}" for side in SIDES)
+
+
+def side_net(net, side):
+    return net[:-2] if net.endswith("_" + side) else net
+
+
+def parse_card(number, words):
+    """one instance line; returns the device's short name, its side and its Device."""
+    name = words[0].lower()
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    positional, assignments = [word.lower() for word in words[1:split]], words[split:]
+    model = positional[-1] if positional else ""
+    kind = MODELS.get(model)
+    short, side = name[1:-1], name[-1]
+    if not name.startswith("x") or side not in SIDES or short not in DEVICES or kind is None:
+        raise LayoutError(f"line {number}: unknown device {name} ({model or 'no model'}), not drawn")
+    if DEVICES[short] != kind:
+        raise LayoutError(f"line {number}: {name} is a {kind} in the schematic, drawn as a {DEVICES[short]}")
+    nets = positional[:-1]
+    if len(nets) != TERMINALS[kind]:
+        raise LayoutError(f"line {number}: {name} has {len(nets)} terminals where a {kind} has {TERMINALS[kind]}")
+
+    values = {}
+    for word in assignments:
+        key, _, value = word.lower().partition("=")
+        try:
+            values[key] = float(value) if key and key not in values else None
+        except ValueError:
+            values[key] = None
+        if values[key] is None:
+            raise LayoutError(f"line {number}: {name} has the unreadable parameter '{word}'")
+    missing = sorted(REQUIRED[kind] - set(values))
+    unknown = sorted(set(values) - REQUIRED[kind] - OPTIONAL[kind])
+    if missing or unknown:
+        problem = ", ".join([f"no {key}" for key in missing] + [f"{key} is not drawn" for key in unknown])
+        raise LayoutError(f"line {number}: {name}: {problem}")
+    if kind == "mim":
+        return short, side, Device(kind, values["w"], values["l"])
+    nf = values.get("nf", 1)
+    if nf != int(nf) or nf < 1:
+        raise LayoutError(f"line {number}: {name} has nf={nf:g}, not a whole number of fingers")
+    return short, side, Device(kind, values["w"], values["l"], int(nf), side_net(nets[0], side),
+                               side_net(nets[2], side), values["ad"], values["as"], values["pd"], values["ps"])
+
+
+def read_schematic(text):
+    """sizes of one side's devices, from the pumpcore subcircuit; side b must match side a."""
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not cards:
+                raise LayoutError(f"line {number}: a continuation with no line before it")
+            cards[-1][1].extend(" ".join(words)[1:].split())
+            continue
+        cards.append((number, words))
+
+    found, inside, seen = {}, False, False
+    for number, words in cards:
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == SUBCKT
+            seen = seen or inside
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            short, side, device = parse_card(number, words)
+            if (short, side) in found:
+                raise LayoutError(f"line {number}: x{short}{side} appears twice")
+            found[short, side] = device
+    if not seen:
+        raise LayoutError(f"the schematic has no subcircuit {SUBCKT}")
+
+    missing = [f"x{short}{side}" for short in DEVICES for side in SIDES if (short, side) not in found]
+    if missing:
+        raise LayoutError(f"the schematic has no {', '.join(missing)}, which the layout draws")
+    for short in DEVICES:
+        if found[short, "a"] != found[short, "b"]:
+            raise LayoutError(f"x{short}b differs from x{short}a, and side b is drawn as the mirror image of side a")
+    return {short: found[short, "a"] for short in DEVICES}
+
+
+def check_junctions(short, device, drawn):
+    """stated ad, as, pd and ps against the drawn strips of each terminal, {"drain": (area, perimeter), ...}."""
+    for terminal, area, perimeter in (("drain", "ad", "pd"), ("source", "as_", "ps")):
+        for key, figure, unit in ((area, drawn[terminal][0], "um2"), (perimeter, drawn[terminal][1], "um")):
+            stated = getattr(device, key)
+            if abs(stated - figure) > max(JUNCTION_ABSOLUTE, JUNCTION_RELATIVE * figure):
+                raise LayoutError(f"{device.names(short)} state {key.rstrip('_')}={stated:g}, "
+                                  f"the drawn {terminal} strips give {figure:.4g} {unit}")
 
 
 def kit_layers():
@@ -139,7 +292,7 @@ def kit_layers():
 def nm(value):
     n = round(value * 1000)
     if n % GRID:
-        raise ValueError(f"{value} um is off the {GRID} nm grid")
+        raise LayoutError(f"{value:g} um is off the {GRID} nm grid")
     return n
 
 
@@ -151,26 +304,30 @@ def row(low, high, size, pitch, margin):
     """lower edges of cuts spread evenly between low and high, margin from both ends."""
     span = high - low - 2 * margin
     if span < size - 1e-9:
-        raise ValueError(f"{high - low:.3f} um holds no {size} um cut with {margin} um around it")
+        raise LayoutError(f"{high - low:.3f} um holds no {size} um cut with {margin} um around it")
     count = int((span - size) / pitch + 1e-9) + 1
     start = low + margin + floor_grid((span - size - (count - 1) * pitch) / 2)
     return [start + index * pitch for index in range(count)]
+
+
+def junction(strips):
+    return sum(strip.area() for strip in strips), sum(strip.perimeter() for strip in strips)
 
 
 @dataclass
 class Mos:
     gate: db.DBox      # met1 pad
     gate_li: db.DBox   # li along the gate bar
-    source: db.DBox    # met1 bus
-    drain: db.DBox     # met1 bus
+    below: db.DBox     # met1 bus under the diffusion
+    above: db.DBox     # met1 bus over the gate bar
     diff: db.DBox
     extent: db.DBox
 
 
 @dataclass
 class Well:
-    taps: list         # met1 strips of the well's own tap ring
-    ties: list         # met1 strips of the n-well ring (isolated p-well only)
+    taps: tuple        # met1 strips of the well's own tap ring
+    ties: tuple        # met1 strips of the n-well ring (isolated p-well only)
     inner: db.DBox     # room for devices inside the tap ring
     extent: db.DBox
 
@@ -182,8 +339,12 @@ class Mim:
     capm: db.DBox
 
 
+Ring = namedtuple("Ring", "bottom top left right")
+
+
 class Drawing:
-    def __init__(self, name, layers=None):
+    def __init__(self, name, devices, layers=None):
+        self.devices = devices
         self.layers = layers or kit_layers()
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -205,15 +366,23 @@ class Drawing:
 
     # devices
 
-    def mos(self, kind, w, l, nf=1, x=0.0, y=0.0, bus=0.5):
-        """nfet or pfet with nf fingers of width w; (x, y) is the diffusion's lower left corner."""
-        if kind not in ("nfet", "pfet"):
-            raise ValueError(f"no mos kind {kind}")
+    def mos(self, short, below, x, y, bus):
+        """a device of the schematic with its net below on the lower bus; (x, y) is the diffusion's lower left corner.
+
+        The schematic's source takes the strips at both ends, which are one more than the drain's for an even nf.
+        """
+        device = self.devices[short]
+        if below not in (device.source, device.drain):
+            raise LayoutError(f"{device.names(short)} join {device.drain} and {device.source}, "
+                              f"where the layout puts {below} on the lower bus")
+        w, l, nf = device.w / device.nf, device.l, device.nf
+        if any(round(figure * 1000, 6) % GRID for figure in (w, l)):
+            raise LayoutError(f"{device.names(short)} have fingers of {w:g} by {l:g} um, off the {GRID} nm grid")
         pitch = l + SD
         width = nf * pitch + SD
         diff = self.rect("DIFF", db.DBox(x, y, x + width, y + w))
-        self.rect("NSDM" if kind == "nfet" else "PSDM", diff.enlarged(IMPLANT, IMPLANT))
-        if kind == "pfet":
+        self.rect("NSDM" if device.kind == "nfet" else "PSDM", diff.enlarged(IMPLANT, IMPLANT))
+        if device.kind == "pfet":
             self.rect("NWELL", diff.enlarged(WELL_PDIFF, WELL_PDIFF))
 
         # gates joined in poly, contacted at every finger and at the pad
@@ -221,7 +390,7 @@ class Drawing:
         centres = [x + SD + index * pitch + l / 2 for index in range(nf)]
         for centre in centres:
             self.rect("POLY", db.DBox(centre - l / 2, y - ENDCAP, centre + l / 2, bar.top))
-        pad = db.DBox(x - PAD, bar.bottom + POLY_LICON, x - PAD / 3, bar.top - POLY_LICON)
+        pad = db.DBox(x - PAD, bar.bottom + POLY_LICON, x - PAD + PAD_WIDTH, bar.top - POLY_LICON)
         contact = db.DBox(-LICON / 2, pad.bottom, LICON / 2, pad.top)
         for centre in [pad.center().x, *centres]:
             self.rect("CONT", contact.moved(centre, 0))
@@ -230,26 +399,34 @@ class Drawing:
         self.rect("MCON", contact.moved(pad.center().x, 0))
         gate = self.rect("MET1", pad.enlarged(0, M1_MCON))
 
-        # source and drain strips, alternating from the left
-        source = self.rect("MET1", db.DBox(x, y - SOURCE_GAP - bus, x + width, y - SOURCE_GAP))
-        drain = self.rect("MET1", db.DBox(x, y + w + DRAIN_GAP, x + width, y + w + DRAIN_GAP + bus))
+        # diffusion strips between the gates, alternating between the buses
+        lower = self.rect("MET1", db.DBox(x, y - BELOW_GAP - bus, x + width, y - BELOW_GAP))
+        upper = self.rect("MET1", db.DBox(x, y + w + ABOVE_GAP, x + width, y + w + ABOVE_GAP + bus))
+        ends_below = below == device.source
+        strips = {"drain": [], "source": []}
         for index in range(nf + 1):
-            strip = db.DBox(x + index * pitch + GATE_LICON, y, x + index * pitch + GATE_LICON + LICON, y + w)
-            self.cuts("CONT", strip, LICON, LICON_SPACE, 0, DIFF_LICON)
-            self.rect("LI", strip)
-            self.cuts("MCON", strip, MCON, MCON_SPACE, 0, 2 * M1_MCON)
-            low, high = (source.bottom, y + w) if index % 2 == 0 else (y, drain.top)
-            self.rect("MET1", db.DBox(strip.left - M1_MCON, low, strip.right + M1_MCON, high))
+            left = x + index * pitch
+            down = (index % 2 == 0) == ends_below
+            strips["source" if index % 2 == 0 else "drain"].append(db.DBox(left, y, left + SD, y + w))
+            contacts = db.DBox(left + GATE_LICON, y, left + GATE_LICON + LICON, y + w)
+            self.cuts("CONT", contacts, LICON, LICON_SPACE, 0, DIFF_LICON)
+            self.rect("LI", contacts)
+            self.cuts("MCON", contacts, MCON, MCON_SPACE, 0, 2 * M1_MCON)
+            low, high = (lower.bottom, y + w) if down else (y, upper.top)
+            self.rect("MET1", db.DBox(contacts.left - M1_MCON, low, contacts.right + M1_MCON, high))
+        check_junctions(short, device, {terminal: junction(boxes) for terminal, boxes in strips.items()})
 
-        grow = WELL_PDIFF if kind == "pfet" else IMPLANT
-        extent = db.DBox(x - PAD, source.bottom, x + width + grow, drain.top)
-        return Mos(gate, gate_li, source, drain, diff, extent)
+        grow = WELL_PDIFF if device.kind == "pfet" else IMPLANT
+        extent = db.DBox(x - PAD, lower.bottom, x + width + grow, upper.top)
+        return Mos(gate, gate_li, lower, upper, diff, extent)
 
-    def mim(self, w, l, x=0.0, y=0.0):
-        """sky130_fd_pr__cap_mim_m3_1; (x, y) is the capm's lower left corner."""
-        capm = self.rect("CAPM", db.DBox(x, y, x + w, y + l))
+    def mim(self, short, x=0.0, y=0.0):
+        """sky130_fd_pr__cap_mim_m3_1 of the schematic; (x, y) is the capm's lower left corner."""
+        device = self.devices[short]
+        capm = self.rect("CAPM", db.DBox(x, y, x + device.w, y + device.l))
         bottom = self.rect("MET3", capm.enlarged(CAPM_M3, CAPM_M3))
-        self.cuts("VIA3", capm, 0.2, 0.2, CAPM_VIA3)
+        _, size, space, _ = CUTS["MET3"]
+        self.cuts("VIA3", capm, size, space, CAPM_VIA3)
         top = self.rect("MET4", capm)
         return Mim(top, bottom, capm)
 
@@ -267,20 +444,20 @@ class Drawing:
         return self.rect("MET1", box)
 
     def ring(self, kind, box, width=TAP):
-        """tap ring inside box: bottom, top, left and right strips."""
+        """tap ring inside box."""
         inner = box.enlarged(-width, -width)
-        sides = [db.DBox(box.left, box.bottom, box.right, inner.bottom),
-                 db.DBox(box.left, inner.top, box.right, box.top),
-                 db.DBox(box.left, inner.bottom, inner.left, inner.top),
-                 db.DBox(inner.right, inner.bottom, box.right, inner.top)]
-        return [self.tap(kind, side) for side in sides]
+        sides = Ring(db.DBox(box.left, box.bottom, box.right, inner.bottom),
+                     db.DBox(box.left, inner.top, box.right, box.top),
+                     db.DBox(box.left, inner.bottom, inner.left, inner.top),
+                     db.DBox(inner.right, inner.bottom, box.right, inner.top))
+        return Ring(*(self.tap(kind, side) for side in sides))
 
     def nwell(self, inner, width=TAP):
         """n-well around inner, tied to its own net by an n+ tap ring."""
         box = inner.enlarged(width, width)
         taps = self.ring("n", box, width)
         extent = self.rect("NWELL", box.enlarged(WELL_PDIFF, WELL_PDIFF))
-        return Well(taps, [], inner, extent)
+        return Well(taps, (), inner, extent)
 
     def isolated_pwell(self, inner, width=TAP):
         """p-well around inner, on deep n-well, with a p+ tap ring for its own net and an n-well ring to be tied to vdd."""
@@ -314,10 +491,7 @@ class Drawing:
     def port(self, metal, box, name):
         """pin shape and label on a metal of the top cell."""
         self.rect(metal + "PIN", box)
-        centre = db.DPoint(floor_grid(box.center().x), floor_grid(box.center().y))
-        text = db.Text(name, nm(centre.x), nm(centre.y))
-        self.cell.shapes(self.index[metal + "TXT"]).insert(text)
-        return box
+        return self.label(metal, box, name)
 
     def label(self, metal, box, name):
         """text on a metal, with no pin shape: a probe point, not a port."""
@@ -326,229 +500,268 @@ class Drawing:
         return box
 
 
-def bus(name):
-    return WIDE_BUS if name in CARRIERS else NARROW_BUS
+def bus(short):
+    return WIDE_BUS if short in CARRIERS else NARROW_BUS
 
 
-def height(names):
+def height(drawing, shorts):
     """inner height of the ring around one row of devices."""
-    return max(2 * (CLEAR + bus(name)) + SOURCE_GAP + DRAIN_GAP + SIZES[name][1] / SIZES[name][3] for name in names)
+    devices = drawing.devices
+    return max(2 * (CLEAR + bus(short)) + BELOW_GAP + ABOVE_GAP + devices[short].w / devices[short].nf
+               for short in shorts)
 
 
-def place(drawing, names, x, y):
-    """devices side by side, each source bus CLEAR above the ring; (x, y) is the inner corner of their ring."""
+def place(drawing, row_of, x, y):
+    """devices side by side, each lower bus CLEAR above the ring; row_of holds (device, net on its lower bus), and
+    (x, y) is the inner corner of their ring."""
     devices, left = [], x + LEFT
-    for name in names:
-        kind, width, length, fingers = SIZES[name]
-        below = CLEAR + bus(name) + SOURCE_GAP
-        devices.append(drawing.mos(kind, width / fingers, length, fingers, left, y + below, bus(name)))
+    shorts = [short for short, _ in row_of]
+    for short, below in row_of:
+        devices.append(drawing.mos(short, below, left, y + CLEAR + bus(short) + BELOW_GAP, bus(short)))
         left = devices[-1].diff.right + GAP
-    return devices, db.DBox(x, y, devices[-1].diff.right + RIGHT, y + height(names))
+    return devices, db.DBox(x, y, devices[-1].diff.right + RIGHT, y + height(drawing, shorts))
 
 
-def switches(drawing, names, x, y, isolated):
+def switches(drawing, shorts, nets, x, y, isolated):
     """switch on fly with its well switches and restorer in one well; (x, y) is the well's lower left corner.
 
-    The big source is fly, its drain the common net (vneg or vss), the ring the well (pw or nw).
+    The big switch has fly on its lower bus and the common net (vneg or vss) on its upper one, and the ring is the
+    well (pw or nw). nets names the well, the common net and the gate.
     """
     rect, stack = drawing.rect, drawing.via_stack
+    well_net, _, gate_net = nets
     margin = ISOLATION if isolated else WELL
-    (big, first, second, restorer), inner = place(drawing, names, x + margin, y + margin)
+    lower_nets = ("fly", well_net, well_net, gate_net)
+    (big, first, second, restorer), inner = place(drawing, list(zip(shorts, lower_nets)), x + margin, y + margin)
     well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
 
     # well ends of the well switches
     for device in (first, second):
-        rect("MET1", db.DBox(device.source.left, inner.bottom, device.source.right, device.source.bottom))
+        rect("MET1", db.DBox(device.below.left, inner.bottom, device.below.right, device.below.bottom))
 
     # fly
-    stack(big.source, "MET1", "MET4")
-    lane = rect("MET1", db.DBox(first.drain.left, first.drain.top + 0.4, restorer.gate.right, first.drain.top + 0.9))
-    rect("MET1", db.DBox(first.drain.left, first.drain.top, first.drain.right, lane.top))
+    stack(big.below, "MET1", "MET4")
+    lane_bottom = first.above.top + LANE_GAP
+    lane = rect("MET1", db.DBox(first.above.left, lane_bottom, restorer.gate.right, lane_bottom + LANE))
+    rect("MET1", db.DBox(first.above.left, first.above.top, first.above.right, lane.top))
     for device in (second, restorer):
         rect("MET1", db.DBox(device.gate.left, device.gate.bottom, device.gate.right, lane.top))
-    fly = stack(db.DBox(first.drain.left + 0.15, lane.bottom, first.drain.left + 1.45, lane.top + 0.8), "MET1", "MET4")
+    fly_left = first.above.left + FLY_INSET
+    fly = stack(db.DBox(fly_left, lane.bottom, fly_left + FLY_WIDTH, lane.top + FLY_RISE), "MET1", "MET4")
 
     # common net along the top, strapped in metal2
-    common = stack(db.DBox(big.drain.left + 0.1, big.drain.bottom, restorer.drain.right, big.drain.top), "MET1", "MET2")
-    pad = stack(db.DBox(first.gate.left, first.diff.top - 0.4, first.gate.right, first.gate.top), "MET1", "MET2")
+    common = stack(db.DBox(big.above.left + COMMON_INSET, big.above.bottom, restorer.above.right, big.above.top),
+                   "MET1", "MET2")
+    pad = stack(db.DBox(first.gate.left, first.diff.top - PAD_DROP, first.gate.right, first.gate.top), "MET1", "MET2")
     rect("MET2", db.DBox(pad.left, pad.bottom, pad.right, common.top))
     for device in (second, restorer):
-        stack(device.drain, "MET1", "MET2")
-        rect("MET2", db.DBox(device.drain.left, device.drain.bottom, device.drain.right, common.top))
+        stack(device.above, "MET1", "MET2")
+        rect("MET2", db.DBox(device.above.left, device.above.bottom, device.above.right, common.top))
 
     # gate, joined outside the well
-    right = well.extent.right + 0.3
-    pad = stack(db.DBox(big.gate.left, big.gate.bottom, big.gate.right, big.gate.top + 0.55), "MET1", "MET3")
-    gate = rect("MET3", db.DBox(pad.left, pad.top - 0.6, right + 0.8, pad.top))
-    stack(restorer.source, "MET1", "MET2")
-    rect("MET2", db.DBox(restorer.source.left, restorer.source.bottom, right + 0.8, restorer.source.top))
-    rect("MET2", db.DBox(right, restorer.source.bottom, right + 0.8, gate.top))
-    joint = stack(db.DBox(right, gate.bottom, right + 0.8, gate.top), "MET2", "MET4")
+    right = well.extent.right + JOINT_GAP
+    pad = stack(db.DBox(big.gate.left, big.gate.bottom, big.gate.right, big.gate.top + GATE_RISE), "MET1", "MET3")
+    gate = rect("MET3", db.DBox(pad.left, pad.top - GATE_LINE, right + JOINT, pad.top))
+    stack(restorer.below, "MET1", "MET2")
+    rect("MET2", db.DBox(restorer.below.left, restorer.below.bottom, right + JOINT, restorer.below.top))
+    rect("MET2", db.DBox(right, restorer.below.bottom, right + JOINT, gate.top))
+    joint = stack(db.DBox(right, gate.bottom, right + JOINT, gate.top), "MET2", "MET4")
 
     return SimpleNamespace(big=big, well=well, fly=fly, common=common, gate=gate, joint=joint)
 
 
-def driver(drawing, names, side, joint, x, top):
+def driver(drawing, shorts, capacitor, joint, x, top):
     """boost capacitor beside the switch's gate joint, then its two inverters, pfets above nfets."""
     rect, stack = drawing.rect, drawing.via_stack
-    cap = drawing.mim(side, side, joint.right + CAP_GAP, top - CAP_DROP - side)
+    cap = drawing.mim(capacitor, joint.right + CAP_GAP, top - CAP_DROP - drawing.devices[capacitor].l)
     if not cap.capm.bottom < joint.bottom < joint.top < cap.capm.top:
-        raise ValueError(f"the gate joint at {joint} misses the boost capacitor {cap.capm}")
-    rect("MET4", db.DBox(joint.left, joint.bottom, cap.top.left + 1.0, joint.top))
+        raise LayoutError(f"the gate joint at {joint} misses the boost capacitor {cap.capm}")
+    rect("MET4", db.DBox(joint.left, joint.bottom, cap.top.left + CAP_REACH, joint.top))
 
-    first_p, first_n, second_p, second_n = names
-    pfets, nfets = [first_p, second_p], [first_n, second_n]
-    (p1, p2), upper = place(drawing, pfets, x + WELL, top - WELL - height(pfets))
+    first_p, first_n, second_p, second_n = shorts
+    pfets, nfets = [(first_p, "vdd"), (second_p, "vdd")], [(first_n, "vss"), (second_n, "vss")]
+    (p1, p2), upper = place(drawing, pfets, x + WELL, top - WELL - height(drawing, [first_p, second_p]))
     well = drawing.nwell(upper)
-    (n1, n2), lower = place(drawing, nfets, x + WELL, well.extent.bottom - ROW_GAP - TAP - height(nfets))
+    nfets_top = well.extent.bottom - ROW_GAP - TAP
+    (n1, n2), lower = place(drawing, nfets, x + WELL, nfets_top - height(drawing, [first_n, second_n]))
     ring = drawing.ring("p", lower.enlarged(TAP, TAP))
     for device, inner in ((p1, upper), (p2, upper), (n1, lower), (n2, lower)):
-        rect("MET1", db.DBox(device.source.left, inner.bottom, device.source.right, device.source.bottom))
+        rect("MET1", db.DBox(device.below.left, inner.bottom, device.below.right, device.below.bottom))
 
     # first inverter's output to the second's gates
     for first, second in ((p1, p2), (n1, n2)):
-        rect("MET1", db.DBox(first.drain.right - 0.3, second.gate.bottom, second.gate.right, first.drain.top))
-    low = stack(db.DBox(p1.diff.left + 0.8, n2.gate.bottom, p1.diff.left + 1.3, n1.drain.top), "MET1", "MET2")
-    high = stack(db.DBox(p1.diff.left + 0.8, p2.gate.bottom, p1.diff.left + 1.3, p1.drain.top), "MET1", "MET2")
+        rect("MET1", db.DBox(first.above.right - LINK_OVERLAP, second.gate.bottom, second.gate.right, first.above.top))
+    riser = p1.diff.left + RISER_INSET
+    low = stack(db.DBox(riser, n2.gate.bottom, riser + RISER, n1.above.top), "MET1", "MET2")
+    high = stack(db.DBox(riser, p2.gate.bottom, riser + RISER, p1.above.top), "MET1", "MET2")
     rect("MET2", db.DBox(low.left, low.bottom, low.right, high.top))
 
     # input pads, joined in metal2
-    pads = [stack(db.DBox(device.gate.left, device.diff.top - 0.6, device.gate.right, device.gate.top), "MET1", "MET2")
+    pads = [stack(db.DBox(device.gate.left, device.diff.top - INPUT_DROP, device.gate.right, device.gate.top),
+                  "MET1", "MET2")
             for device in (p1, n1)]
     rect("MET2", db.DBox(pads[1].left, pads[1].bottom, pads[0].right, pads[0].top))
 
     # output to the bottom plate
     for device in (p2, n2):
-        stack(device.drain, "MET1", "MET3")
-    rect("MET3", db.DBox(p2.drain.left, n2.drain.bottom, p2.drain.left + 2.0, p2.drain.top))
-    rect("MET3", db.DBox(cap.bottom.right - 0.5, p2.drain.bottom, p2.drain.right, p2.drain.top))
+        stack(device.above, "MET1", "MET3")
+    rect("MET3", db.DBox(p2.above.left, n2.above.bottom, p2.above.left + OUTPUT_WIDTH, p2.above.top))
+    rect("MET3", db.DBox(cap.bottom.right - PLATE_OVERLAP, p2.above.bottom, p2.above.right, p2.above.top))
 
-    extent = db.DBox(x, ring[0].bottom, well.extent.right, well.extent.top)
-    return SimpleNamespace(vdd=well.taps[3], vss=ring[3], pads=pads, extent=extent)
+    extent = db.DBox(x, ring.bottom.bottom, well.extent.right, well.extent.top)
+    return SimpleNamespace(vdd=well.taps.right, vss=ring.right, pads=pads, extent=extent)
 
 
-def drive(drawing, x, y):
-    """final stage: pfet in a vdd well, nfet in a vss ring, drv on both source buses."""
+def drive(drawing, plate, x, y):
+    """final stage: pfet in a vdd well, nfet in a vss ring, drv on both lower buses."""
     rect, stack = drawing.rect, drawing.via_stack
-    (dp,), upper = place(drawing, ["mdp"], x + WELL, y + WELL)
+    (dp,), upper = place(drawing, [("mdp", "drv")], x + WELL, y + WELL)
     well = drawing.nwell(upper)
-    (dn,), lower = place(drawing, ["mdn"], well.extent.right + 1.0 + TAP, upper.bottom)
+    (dn,), lower = place(drawing, [("mdn", "drv")], well.extent.right + FINAL_GAP + TAP, upper.bottom)
     drawing.ring("p", lower.enlarged(TAP, TAP))
 
     # drv
     for device in (dp, dn):
-        stack(device.source, "MET1", "MET3")
-    drv = rect("MET3", db.DBox(CAPS["cfly"] - 0.5, dp.source.bottom, dn.source.right, dp.source.top))
+        stack(device.below, "MET1", "MET3")
+    drv = rect("MET3", db.DBox(plate.capm.right - PLATE_OVERLAP, dp.below.bottom, dn.below.right, dp.below.top))
 
     # supplies, tied up to their rings
     for device, inner in ((dp, upper), (dn, lower)):
-        rect("MET1", db.DBox(device.drain.left, device.drain.top, inner.right, inner.top))
-    stack(dp.drain, "MET1", "MET3")
-    stack(dn.drain, "MET1", "MET2")
+        rect("MET1", db.DBox(device.above.left, device.above.top, inner.right, inner.top))
+    stack(dp.above, "MET1", "MET3")
+    stack(dn.above, "MET1", "MET2")
 
     # inputs down the left of each device, joined under the well
     pads = []
     for device in (dp, dn):
-        rect("MET1", db.DBox(device.gate.left, device.source.bottom, device.gate.right, device.gate.top))
-        foot = db.DBox(device.gate.left, device.source.bottom, device.gate.right, device.source.bottom + 0.45)
+        rect("MET1", db.DBox(device.gate.left, device.below.bottom, device.gate.right, device.gate.top))
+        foot = db.DBox(device.gate.left, device.below.bottom, device.gate.right, device.below.bottom + FOOT)
         pads.append(stack(foot, "MET1", "MET2"))
-    join = rect("MET2", db.DBox(pads[0].left, y - 1.0, pads[1].right, y - 0.6))
+    join = rect("MET2", db.DBox(pads[0].left, y - JOIN_DROP, pads[1].right, y - JOIN_DROP + JOIN))
     for pad in pads:
         rect("MET2", db.DBox(pad.left, join.bottom, pad.right, pad.top))
-    return SimpleNamespace(vdd=dp.drain, vss=dn.drain, drv=drv, pad=pads[0], join=join)
+    return SimpleNamespace(vdd=dp.above, vss=dn.above, drv=drv, pad=pads[0], join=join)
 
 
 def side(drawing):
-    """one side, flying capacitor at 0..100 um; returns its pins, its probes and the centre line's x."""
+    """one side, flying capm from the origin; returns its pins, its probes, the centre line's x and the edges."""
     rect, stack = drawing.rect, drawing.via_stack
-    drawing.mim(CAPS["cfly"], CAPS["cfly"])
+    plate = drawing.mim("cfly")
+
+    # substrate ring around the flying plate, with nothing under the plate
+    outline = plate.bottom.enlarged(PLATE_TAP_GAP + TAP, PLATE_TAP_GAP + TAP)
+    guard = drawing.ring("p", outline)
+    bottom, top = outline.bottom, outline.top
+    column = plate.capm.right + COLUMN_GAP
+    switch_top = plate.capm.top - SWITCH_DROP
 
     # switches on fly, at the plate's edge
     output = ("mo", "mbf", "mbv", "mor")
     ground = ("mg", "mwf", "mwv", "mgr")
-    upper = switches(drawing, output, COLUMN, SWITCH_TOP - height(output) - 2 * ISOLATION, True)
-    top = upper.well.extent.bottom + DNWELL_OUT - DNWELL_NWELL - 0.5
-    lower = switches(drawing, ground, COLUMN, top - height(ground) - 2 * WELL, False)
+    upper_bottom = switch_top - height(drawing, output) - 2 * ISOLATION
+    upper = switches(drawing, output, ("pw", "vneg", "mo"), column, upper_bottom, True)
+    ground_top = upper.well.extent.bottom + DNWELL_OUT - DNWELL_NWELL - NWELL_MARGIN
+    lower = switches(drawing, ground, ("nw", "vss", "ng"), column, ground_top - height(drawing, ground) - 2 * WELL,
+                     False)
     for group in (upper, lower):
-        for target in (group.big.source, group.fly):
-            rect("MET4", db.DBox(CAPS["cfly"] - 1.0, target.bottom, target.right, target.top))
+        for target in (group.big.below, group.fly):
+            rect("MET4", db.DBox(plate.capm.right - TAB_OVERLAP, target.bottom, target.right, target.top))
 
     # boost capacitors and drivers
-    x = max(group.joint.right + CAP_GAP + CAPS[name] + CAPM_M3
-            for group, name in ((upper, "cbo"), (lower, "cbg"))) + 1.0
-    boost_o = driver(drawing, ("mop1", "mon1", "mop2", "mon2"), CAPS["cbo"], upper.joint, x, SWITCH_TOP)
-    boost_g = driver(drawing, ("mgp1", "mgn1", "mgp2", "mgn2"), CAPS["cbg"], lower.joint, x, top)
+    x = max(group.joint.right + CAP_GAP + drawing.devices[capacitor].w + CAPM_M3
+            for group, capacitor in ((upper, "cbo"), (lower, "cbg"))) + DRIVER_GAP
+    boost_o = driver(drawing, ("mop1", "mon1", "mop2", "mon2"), "cbo", upper.joint, x, switch_top)
+    boost_g = driver(drawing, ("mgp1", "mgn1", "mgp2", "mgn2"), "cbg", lower.joint, x, ground_top)
 
     # centre rails, vss on a substrate tap in metal1 and metal2, vdd in metal3 over it
-    left = max(boost_o.extent.right, boost_g.extent.right) + 0.6
-    rail = db.DBox(left, BOTTOM, left + RAIL, TOP)
+    left = max(boost_o.extent.right, boost_g.extent.right) + RAIL_GAP
+    rail = db.DBox(left, bottom, left + RAIL, top)
     drawing.tap("p", rail)
     stack(rail, "MET1", "MET2")
     rect("MET3", rail)
     for boost in (boost_o, boost_g):
         middle = floor_grid(boost.vdd.center().y)
-        tie = stack(db.DBox(boost.vdd.left, middle - 0.5, boost.vdd.right, middle + 0.5), "MET1", "MET3")
+        tie = stack(db.DBox(boost.vdd.left, middle - TIE / 2, boost.vdd.right, middle + TIE / 2), "MET1", "MET3")
         rect("MET3", db.DBox(tie.left, tie.bottom, rail.right, tie.top))
         middle = floor_grid(boost.vss.center().y)
-        rect("MET1", db.DBox(boost.vss.left, middle - 0.5, rail.right, middle + 0.5))
+        rect("MET1", db.DBox(boost.vss.left, middle - TIE / 2, rail.right, middle + TIE / 2))
+
+    # plate ring to the rail along both edges
+    for strip in (guard.bottom, guard.top):
+        rect("MET1", db.DBox(strip.right, strip.bottom, rail.left, strip.top))
 
     # driver inputs to the edges
-    gt_in = rect("MET2", db.DBox(boost_o.pads[0].left, boost_o.pads[0].top, boost_o.pads[0].right, TOP))
-    gg_in = rect("MET2", db.DBox(boost_g.pads[1].left, BOTTOM, boost_g.pads[1].right, boost_g.pads[1].bottom))
+    gt_in = rect("MET2", db.DBox(boost_o.pads[0].left, boost_o.pads[0].top, boost_o.pads[0].right, top))
+    gg_in = rect("MET2", db.DBox(boost_g.pads[1].left, bottom, boost_g.pads[1].right, boost_g.pads[1].bottom))
 
     # vneg to the top edge
-    vneg = rect("MET2", db.DBox(upper.common.left, upper.common.top, upper.big.drain.right, TOP))
+    vneg = rect("MET2", db.DBox(upper.common.left, upper.common.top, upper.big.above.right, top))
 
     # vdd from the isolation ring, along the top
-    ring = upper.well.ties[1]
-    tie = stack(db.DBox(upper.big.drain.right + 1.0, ring.bottom, upper.common.right, ring.top), "MET1", "MET3")
-    bar = rect("MET3", db.DBox(tie.left, SWITCH_TOP + 0.9, rail.right, SWITCH_TOP + 2.4))
+    ring = upper.well.ties.top
+    tie = stack(db.DBox(upper.big.above.right + TIE_GAP, ring.bottom, upper.common.right, ring.top), "MET1", "MET3")
+    bar = rect("MET3", db.DBox(tie.left, switch_top + VDD_BAR_GAP, rail.right, switch_top + VDD_BAR_GAP + VDD_BAR))
     rect("MET3", db.DBox(tie.left, tie.bottom, tie.right, bar.top))
 
     # vss channel between the switch wells, over a substrate tap
-    channel = db.DBox(lower.common.left, upper.well.extent.bottom - 3.6, rail.left, upper.well.extent.bottom - 1.1)
-    drawing.tap("p", channel.enlarged(0, -0.75))
+    channel_top = upper.well.extent.bottom - CHANNEL_GAP
+    channel = db.DBox(lower.common.left, channel_top - CHANNEL, rail.left, channel_top)
+    drawing.tap("p", channel.enlarged(0, -CHANNEL_TAP_INSET))
     stack(channel, "MET1", "MET2")
-    rect("MET2", db.DBox(lower.common.left, lower.common.top, lower.big.drain.right, channel.bottom))
+    rect("MET2", db.DBox(lower.common.left, lower.common.top, lower.big.above.right, channel.bottom))
 
     # final stage at the bottom
-    final = drive(drawing, COLUMN, DRIVE_BOTTOM)
+    final = drive(drawing, plate, column, DRIVE_BOTTOM)
     rect("MET3", db.DBox(final.vdd.left, final.vdd.bottom, rail.right, final.vdd.top))
     rect("MET1", db.DBox(final.vss.left, final.vss.bottom, rail.right, final.vss.top))
-    ph_in = rect("MET2", db.DBox(final.pad.left, BOTTOM, final.pad.right, final.join.top))
+    ph_in = rect("MET2", db.DBox(final.pad.left, bottom, final.pad.right, final.join.top))
 
     # the vss strap is metal1 alone where gg_in crosses it in metal2
-    rect("MET2", db.DBox(final.vss.left, final.vss.bottom, gg_in.left - 0.5, final.vss.top))
-    rect("MET2", db.DBox(gg_in.right + 0.5, final.vss.bottom, rail.right, final.vss.top))
+    rect("MET2", db.DBox(final.vss.left, final.vss.bottom, gg_in.left - CROSSING_GAP, final.vss.top))
+    rect("MET2", db.DBox(gg_in.right + CROSSING_GAP, final.vss.bottom, rail.right, final.vss.top))
 
     pins = {"vneg": ("MET2", vneg), "gt": ("MET2", gt_in), "gg": ("MET2", gg_in), "ph": ("MET2", ph_in)}
     probes = {"fly": ("MET4", upper.fly), "drv": ("MET3", final.drv),
               "mo": ("MET3", upper.gate), "ng": ("MET3", lower.gate)}
-    return pins, probes, rail.right
+    return SimpleNamespace(pins=pins, probes=probes, centre=rail.right, bottom=bottom, top=top)
 
 
-def main():
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "build/gds/pumpcore.gds"
-    drawing = Drawing("pumpcore")
+def draw(devices, layers=None):
+    drawing = Drawing("pumpcore", devices, layers)
     top = drawing.cell
     half = drawing.cell = drawing.layout.create_cell("pumpside")
-    pins, probes, centre = side(drawing)
+    half_side = side(drawing)
     drawing.cell = top
 
     # side a left of the centre line, side b its mirror image
+    centre = half_side.centre
     sides = {"a": db.DTrans(db.DVector(-centre, 0)), "b": db.DTrans(db.DTrans.M90, db.DVector(centre, 0))}
     for letter, trans in sides.items():
         top.insert(db.DCellInstArray(half.cell_index(), trans))
         names = {"vneg": f"vneg_{letter}", "gt": f"gt{letter}_in", "gg": f"gg{letter}_in", "ph": f"ph{letter}_in"}
-        for key, (metal, box) in pins.items():
-            end = box.top - PIN if box.top >= TOP else box.bottom
+        for key, (metal, box) in half_side.pins.items():
+            end = box.top - PIN if box.top >= half_side.top else box.bottom
             pin = trans * db.DBox(box.left, end, box.right, end + PIN)
             drawing.port(metal, drawing.rect(metal, pin), names[key])
-        for key, (metal, box) in probes.items():
+        for key, (metal, box) in half_side.probes.items():
             drawing.label(metal, drawing.rect(metal, trans * box), f"{key}_{letter}")
-    drawing.port("MET3", drawing.rect("MET3", db.DBox(-RAIL, TOP - PIN, RAIL, TOP)), "vdd")
-    drawing.port("MET2", drawing.rect("MET2", db.DBox(-RAIL, BOTTOM, RAIL, BOTTOM + PIN)), "vss")
-    drawing.write(out)
+    drawing.port("MET3", drawing.rect("MET3", db.DBox(-RAIL, half_side.top - PIN, RAIL, half_side.top)), "vdd")
+    drawing.port("MET2", drawing.rect("MET2", db.DBox(-RAIL, half_side.bottom, RAIL, half_side.bottom + PIN)), "vss")
+    return drawing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draws the pump core from the sizes of its schematic")
+    parser.add_argument("out", nargs="?", type=Path, default=ROOT / "build/gds/pumpcore.gds")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    args = parser.parse_args(argv)
+    if not args.schematic.is_file():
+        sys.exit(f"pumpcore: the schematic {args.schematic} is missing")
+    try:
+        drawing = draw(read_schematic(args.schematic.read_text()))
+    except LayoutError as error:
+        sys.exit(f"pumpcore: {args.schematic}: {error}")
+    drawing.write(args.out)
 
 
 if __name__ == "__main__":
