@@ -141,3 +141,17 @@ Efficiency
 Efficiency stretch at tt
    The stretch row asks for 50% at tt and 200 uA, which needs the supply current to fall from 231.9 uA to 222 uA (pump bench of the CI run of commit 55b8069, extracted core, 48.15%). The schematic core gives 49.50% in the same bench, so the layout costs 1.35 points. A core bench at tt with the supply charge integrated per device over one period (schematic, on a copy of the project at commit 978e99a) splits the charge beyond the packet, per window, into 0.68 pC through the drv pull-up for the bottom plate, fly and drv parasitics, 0.64 pC in the two boost drivers and their boost capacitors, and 0.47 pC in the three phase drivers. That is about 23 uA at the 12.8 million windows a second of 200 uA. Output and ground switches cut to 60 um and 80 um gave 49.62% on the schematic, because the boost capacitors were unchanged and the switches were not the main load. Adding boost capacitors cut to 6.2 um and 7.1 um and a 20 um drv pull-down gave 49.80% (pump bench at tt and 200 uA, schematic, same copy). With the 1.35 points of the layout that is about 48.5%, so the row was not reached, and the sizes were not changed. 50% would need about half of the boost and driver charge saved, for example by a lower boost swing or by recycling charge between the two sides.
 
+
+Layout
+------
+
+The figures in this section come from the core bench on the extracted core, with the driver and the clamp as schematics.
+
+Drain and source strips swapped against the schematic
+   The first layout joined the strips at both ends of every device to its lower bus, whichever terminal that bus carried. On eight devices of each side this gave the drain the larger share against the schematic's ad and as: three of the final-stage pfet's strips on drv where the schematic states two, seven of the ground switch's on fly where it states six, and the wider share of each well switch and of the ground-switch restorer on the well or the gate. The schematic's source now takes the end strips on whichever bus it lies, and the layout script stops when a stated ad, as, pd or ps differs from the drawn strips. The overhead at tt fell from 11.73% to 11.60% and the charge per window stayed at 16.09 pC (runs build/work/core_before and build/work/variants/run_noring).
+
+Substrate far from the flying plates
+   Each bottom plate swings from vss to vdd with about 0.15 pF to the substrate, and the nearest substrate tap stood about 100 um away. A vss tap ring now surrounds each plate, 0.5 um outside its metal3. The fringe from the plate's edge to the ring's metal1 adds about 14 fF to drv (160.3 fF to vss against 146.7 fF), and the overhead at tt rose from 11.60% to 11.76% with the charge per window unchanged (runs build/work/variants/run_noring and build/work/core_after).
+
+Flying capacitance counted twice by the extraction
+   Magic adds 845 fF between fly and drv of each side, its metal4-over-metal3 value across the whole plate, although the capm plate tied to metal4 lies between the two metals and the MiM model already counts that area. With it the charge per window at ss_cold reads 13.74 pC, and without it 13.24 pC (runs build/core-without-overlap/extracted and build/core-without-overlap/stripped). The benches keep the netlist as Magic writes it, and ``make core-without-overlap`` gives the core's figures without the two capacitors. The full set of figures is in the section Plate overlap counted twice of Drawn pump core.

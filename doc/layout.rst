@@ -1,25 +1,40 @@
 Drawn pump core
 ===============
 
-The pump core is drawn by ``layout/pumpcore.py`` with the KLayout Python module from the layers of sky130A, and written to ``build/gds/pumpcore.gds`` with the top cell ``pumpcore`` (``make layout``). One side is drawn once, in the cell ``pumpside``, and placed twice: side a as drawn, left of the centre line, and side b mirrored about it. Port and probe labels are placed in the top cell. The device sizes are copied from ``spice/pumpcore.spice`` into the table ``SIZES`` at the head of the script, so a change of size is one edit there. ``layout/snapshot.py`` renders the picture below from the GDS (``make snapshot``).
+The pump core is drawn by ``layout/pumpcore.py`` with the KLayout Python module from the layers of sky130A, and written to ``build/gds/pumpcore.gds`` with the top cell ``pumpcore`` (``make layout``). One side is drawn once, in the cell ``pumpside``, and placed twice: side a as drawn, left of the centre line, and side b mirrored about it. Port and probe labels are placed in the top cell. ``layout/snapshot.py`` renders the picture below from the GDS (``make snapshot``).
 
 .. figure:: pumpcore_layout.png
    :width: 100%
 
-   The drawn core, side a on the left. The grey squares are the flying capacitors.
+   The drawn core, side a on the left. The hatched squares are the flying capacitors, each inside its substrate tap ring.
+
+Sizes from the schematic
+------------------------
+
+Every size is read from the subcircuit ``pumpcore`` in ``spice/pumpcore.spice`` when the layout is drawn: W, L and nf of each transistor and W and L of each MiM capacitor. A size is therefore changed in the schematic alone, and the next ``make layout`` draws it. The script stops with a message that names the device, and writes no GDS, when
+
+- a device that the layout draws is missing, or a device or element that it does not draw appears,
+- a line cannot be read (a value that is not a number, a missing W or L, a wrong number of terminals, or a parameter such as m that the layout cannot draw),
+- a device of side b differs from its side a counterpart, because side b is the mirror image of side a,
+- the width of one finger or the length is off the 5 nm grid,
+- the stated ad, as, pd or ps differs from the drawn diffusion strips by more than 0.2% or 0.005, whichever is larger.
+
+Each finger has a strip of diffusion 0.29 um wide on either side of its gate, and the strips alternate between the two terminals. The schematic's source takes the strips at both ends, which for an even nf is one strip more than the drain has. A strip has an area of 0.29 um times W/nf and a perimeter of 2 (0.29 um + W/nf), the convention of the schematic's figures. In the schematic, drv, the restored gates and the fly terminal of the ground switch are drains, so they take the smaller share.
+
+The script was tried with the p-well and n-well switches at 48 um in six fingers and with the ground-switch gate restorer at 16 um in two fingers and in four. DRC and LVS of ``signoff/pumpcore.toml`` passed in both cases (runs build/work/pc_wide2 and build/work/pc_wide4), and the schematic was returned to its sizes.
 
 Floorplan
 ---------
 
-Coordinates are given in um, with x = 0 on the centre line and y = 0 at the lower edge of the flying capacitors. The core is 276.9 um wide and 100.5 um high.
+Coordinates are given in um, with x = 0 on the centre line and y = 0 at the lower edge of the flying capacitors. The core is 278.9 um wide and 102.4 um high.
 
-Each 100 um square flying capacitor is placed on the outside of its side, with its capm from x = -138.29 to -38.29 on side a. The devices of that side fill the 38.3 um between the plate and the centre line in two columns. The first column starts 1.5 um from the plate's edge and contains, from the top:
+Each 100 um square flying capacitor is placed on the outside of its side, with its capm from x = -138.29 to -38.29 on side a. The devices of that side fill the 38.3 um between the plate and the centre line in two columns. The first column starts 1.5 um from the capm's edge and contains, from the top:
 
 - the output switch with its p-well switches and restorer in their isolated p-well (y = 78.0 to 97.5),
 - the ground switch with its n-well switches and restorer in their own n-well (y = 56.8 to 73.4),
 - the final stage that drives drv (y = 2.0 to 18.6).
 
-The second column holds each switch's boost capacitor level with that switch's gate, and beside the capacitor the two inverters of its boost driver, pfets above nfets. The vss and vdd rails run the full height on the centre line, where the rails of the two sides join.
+The second column holds each switch's boost capacitor level with that switch's gate, and beside the capacitor the two inverters of its boost driver, pfets above nfets. The vss and vdd rails run the full height on the centre line, where the rails of the two sides join. The columns follow the sizes of the schematic, so wider devices widen their rows and move the second column and the centre rails away from the plate.
 
 Nothing but the capacitor is drawn under a flying-capacitor plate. The nodes fly and drv swing every window, and each picofarad on them costs about 3.7 points of efficiency at ff_hot. Metal or diffusion under a plate would couple to it far more than the 0.14 pF that the bare bottom plate has to the substrate.
 
@@ -28,9 +43,9 @@ Flying nodes
 
 The top plate (metal4, fly) is continued past the plate's edge by metal4 tabs, two into each switch well. One lands on the big switch's fly bus, which is stacked from metal1 to metal4 over its whole length. The other lands on a stack over the short metal1 lane that joins the fly terminals of the two well switches and the restorer. The longest tab is about 12 um. Side b is the mirror image of the same cell, so its fly routing is identical and extraction gives the same capacitances on both sides.
 
-The bottom plate (metal3, drv) is continued as a 2 um wide, 12 um long metal3 strap over the source buses of the final-stage pfet and nfet, which are stacked up to metal3.
+The bottom plate (metal3, drv) is continued as a 2 um wide, 12 um long metal3 strap over the drv buses of the final-stage pfet and nfet, which are stacked up to metal3.
 
-The four devices that carry the transfer current (the final-stage pfet and nfet, the output switch and the ground switch) have 2 um metal1 buses with a 2 um metal2 strap on each. The output switch's drain strap continues in metal2 to the vneg port at the top edge, and the ground switch's vss strap rises into a vss channel that runs between the two switch wells to the centre rail.
+The four devices that carry the transfer current (the final-stage pfet and nfet, the output switch and the ground switch) have 2 um metal1 buses with a 2 um metal2 strap on each. The output switch's vneg strap continues in metal2 to the vneg port at the top edge, and the ground switch's vss strap rises into a vss channel that runs between the two switch wells to the centre rail.
 
 Gates and drivers
 -----------------
@@ -42,12 +57,14 @@ Wells and taps
 
 The output switch's p-well (pw) sits on deep n-well inside an n-well ring tied to vdd, with a p+ tap ring as its own tap. Its devices keep 0.9 um from the tap ring and 1.0 um from each other, because Magic builds the isolated p-well from the diffusions and leaves a device that stands farther off on an island of its own. The ground switch's n-well (nw) has its own n+ ring and keeps 5.0 um from the deep n-well, against the 4.5 um of nwell.7. The final-stage pfet and the driver pfets sit in vdd n-wells with n+ rings, and every nfet outside the isolated well sits in a p+ ring on vss.
 
-The core has one vss. Every substrate tap is on vss: the p+ rings, a tap under the vss channel between the two switch wells, and a tap under the centre rail.
+Each flying plate is surrounded by a substrate tap ring on vss: a 0.41 um p+ tap with its contacts, li and metal1, 0.5 um outside the metal3 of the bottom plate. Its top and bottom strips continue in metal1 along the edges of the core to the vss rail. The bottom plate swings from vss to vdd every window through its capacitance to the substrate, and the ring takes that current next to the plate instead of through 100 um of substrate. The ring's metal1 adds about 14 fF to drv through the fringe of the plate's edge (extracted, the layout with the ring in build/work/pc against the same layout without it in build/work/variants/noring).
+
+The core has one vss. Every substrate tap is on vss: the p+ rings, the two plate rings, a tap under the vss channel between the two switch wells, and a tap under the centre rail.
 
 Ports
 -----
 
-Every port is labelled with a pin shape on metal in the top cell. The pins are 0.5 um tall and end on the top edge (y = 100.14) or the bottom edge (y = -0.14). x is the centre of the pin.
+Every port is labelled with a pin shape on metal in the top cell. The pins are 0.5 um tall and end on the top edge (y = 101.05) or the bottom edge (y = -1.05), the outer edges of the plate rings. x is the centre of the pin.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +108,7 @@ Every port is labelled with a pin shape on metal in the top cell. The pins are 0
 Probe labels
 ------------
 
-The internal nets fly, drv, mo and ng of each side carry a text label with no pin shape in the top cell, so that a testbench can probe them on the extracted netlist even when lvs fails. They do not become ports.
+The internal nets fly, drv, mo and ng of each side carry a text label with no pin shape in the top cell, so that a testbench can probe them on the extracted netlist even when LVS fails. They do not become ports.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +137,7 @@ The internal nets fly, drv, mo and ng of each side carry a text label with no pi
 Extracted figures
 -----------------
 
-The figures below are from the extracted layout. The area, the wiring capacitance, the DRC result and the LVS match are those of the CI run of ``signoff/pumpcore.toml`` at commit f4ed46d, in which DRC found no violation in the KLayout deck or in Magic's full rules and LVS matched every device and the 10 ports. The capacitances of single nets were read from the netlist that ``signoff extract`` wrote from the same layout.
+The figures below are from the extracted layout of commit 41077f1. The area, the wiring capacitance, the DRC result and the LVS match are those of the run of ``signoff/pumpcore.toml`` in build/work/pc, which gave SIGNOFF PASS: DRC found no violation in the KLayout deck or in Magic's full rules, and LVS matched every device and the 10 ports. The capacitances of single nets were read from the netlist of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +145,11 @@ The figures below are from the extracted layout. The area, the wiring capacitanc
    * - Figure
      - Value
    * - pumpcore.area_um2
-     - 27,833 um2
+     - 28,548 um2
    * - pumpcore.wiring_fF
-     - 2,734 fF
+     - 2,768 fF
 
-The capacitance of each net of side a is given below. Side b gives the same figures within 0.01 fF.
+The capacitance of each net of side a is given below, without the capacitor between fly and drv described in the next section. Side b gives the same figures within 0.01 fF.
 
 .. list-table::
    :header-rows: 1
@@ -142,20 +159,83 @@ The capacitance of each net of side a is given below. Side b gives the same figu
      - To other nets (fF)
      - Largest to other nets (fF)
    * - fly_a
-     - 37.4
-     - 43.6
-     - vneg_a 19.6, nw_a 9.0, pw_a 9.0
+     - 39.5
+     - 42.7
+     - vneg_a 20.8, pw_a 8.5, nw_a 7.5
    * - drv_a
-     - 147.4
-     - 14.9
-     - vdd 10.2, pha_in 4.0
+     - 160.3
+     - 10.8
+     - vdd 8.0, pha_in 2.4
    * - pw_a
-     - 0.5
-     - 51.9
-     - vdd 32.3, fly_a 9.0, vneg_a 8.3
+     - 0.7
+     - 51.8
+     - vdd 32.3, vneg_a 8.6, fly_a 8.5
    * - nw_a
-     - 43.0
-     - 13.4
-     - fly_a 9.0, ng_a 3.8
+     - 46.0
+     - 10.7
+     - fly_a 7.5, ng_a 2.9
 
-Magic also reports 845 fF between fly and drv of each side, from the metal4 top plate over the metal3 bottom plate, beside the 100 um MiM device. It lies between the capacitor's own plates, adds about 4% to the flying capacitance and is left out of the table.
+Plate overlap counted twice
+---------------------------
+
+Magic's extraction adds 845 fF between fly and drv of each side, its metal4-over-metal3 value across the whole 100 um plate. The capm plate, tied to metal4, lies between the two metals, and the MiM model already counts the capacitance of the capm area, so this capacitor counts the flying capacitance a second time. It is an error of the extraction. No figure of the core is credited with it, and every figure below that depends on the flying capacitance is given with and without it.
+
+Every bench simulates the netlist as Magic writes it, with the two capacitors. ``make core-without-overlap`` extracts the core, writes a copy of the netlist with exactly the capacitor between fly_a and drv_a and the one between fly_b and drv_b removed (and fails if it does not find exactly one on each side), and runs the core bench at three corners on the netlist as extracted and on the copy. The configuration ``overlap/core.toml`` names the netlist, and it lies outside ``signoff/`` because CI runs every configuration there. The figures below come from its runs build/core-without-overlap/extracted and build/core-without-overlap/stripped on the layout of commit 41077f1 (core extracted, driver and clamp schematic). The run on the netlist as extracted gives the same figures as the core bench of ``signoff/negpump.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - As extracted
+     - Without the overlap
+   * - q_phase_pc (pC)
+     - tt
+     - 16.09
+     - 15.41
+   * -
+     - ss_cold
+     - 13.74
+     - 13.24
+   * -
+     - ff_hot
+     - 17.66
+     - 16.82
+   * - c_window_pf (pF)
+     - tt
+     - 21.09
+     - 20.32
+   * -
+     - ss_cold
+     - 23.44
+     - 22.48
+   * -
+     - ff_hot
+     - 18.68
+     - 17.82
+   * - reverse_pct (%)
+     - tt
+     - 0.0022
+     - 0.0026
+   * -
+     - ss_cold
+     - 4.4e-9
+     - 4.5e-9
+   * -
+     - ff_hot
+     - 0.0043
+     - 0.0046
+   * - overhead_pct (%)
+     - tt
+     - 11.76
+     - 12.32
+   * -
+     - ss_cold
+     - 12.06
+     - 12.55
+   * -
+     - ff_hot
+     - 12.01
+     - 12.64
+
+Without the overlap the charge per window falls by 3.6% to 4.7% and the flying capacitance by 0.76 pF to 0.96 pF, and the core still moves 13.24 pC at ss_cold against the 12 pC of its charge row.
