@@ -195,7 +195,7 @@ def parse_card(number, words):
             values[key] = float(value) if key and key not in values else None
         except ValueError:
             values[key] = None
-        if values[key] is None:
+        if values[key] is None or not 0 < values[key] < math.inf:
             raise LayoutError(f"line {number}: {name} has the unreadable parameter '{word}'")
     missing = sorted(REQUIRED[kind] - set(values))
     unknown = sorted(set(values) - REQUIRED[kind] - OPTIONAL[kind])

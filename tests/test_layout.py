@@ -155,6 +155,10 @@ def test_other_kind_of_device():
     ("w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74\nxmga", "w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 "
      "nf=2\nxmga", "nf=2"),
     ("xcboa mo_a bo_a sky130_fd_pr__cap_mim_m3_1 w=7.8", "xcboa mo_a bo_a w=7.8", "unknown device xcboa"),
+    ("xcboa mo_a bo_a sky130_fd_pr__cap_mim_m3_1 w=7.8", "xcboa mo_a bo_a sky130_fd_pr__cap_mim_m3_1 w=0",
+     "'w=0'"),
+    ("w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58\nxmon1a", "w=6 l=nan ad=1.74 as=1.74 pd=12.58 ps=12.58\nxmon1a",
+     "'l=nan'"),
 ])
 def test_garbled_line(old, new, says):
     with pytest.raises(pumpcore.LayoutError, match=says):
