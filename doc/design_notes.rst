@@ -148,7 +148,7 @@ Layout
 The figures in this section come from the core bench on the extracted core, with the driver and the clamp as schematics.
 
 Drain and source strips swapped against the schematic
-   The first layout joined the strips at both ends of every device to its lower bus, whichever terminal that bus carried. On eight devices of each side this gave the drain the larger share against the schematic's ad and as: three of the final-stage pfet's strips on drv where the schematic states two, seven of the ground switch's on fly where it states six, and the wider share of each well switch and of the ground-switch restorer on the well or the gate. The schematic's source now takes the end strips on whichever bus it lies, and the layout script stops when a stated ad, as, pd or ps differs from the drawn strips. The overhead at tt fell from 11.73% to 11.60% and the charge per window stayed at 16.09 pC (runs build/work/core_before and build/work/variants/run_noring).
+   The first layout joined the strips at both ends of every device to its lower bus, whichever terminal that bus carried. On eight devices of each side this gave the drain the larger share against the schematic's ad and as: three of the final-stage pfet's strips on drv where the schematic states two, seven of the ground switch's on fly where it states six, and the wider share of each well switch and of the ground-switch restorer on the well or the gate. The schematic's source now takes the end strips on whichever bus it lies, and the layout script stops when a stated ad, as, pd or ps differs from the drawn strips. The overhead at tt fell from 11.73% to 11.60% and the charge per window stayed at 16.09 pC (runs build/work/core_before and build/work/variants/run_noring). The ground switch, its n-well switch on vss and its restorer now put the end strips on vss, so about 6 um2 more of vss diffusion lies in the n-well, nw lags a rising fly a little more, and the largest forward bias in the pump bench at 200 uA (fly into nw) rose from 0.207 V to 0.231 V at tt and from 0.191 V to 0.220 V at ff_hot, against the 0.35 V of its row. The efficiency moved from 48.15% to 48.12% at tt and from 42.77% to 42.76% at ff_hot. These pump figures include the plate ring below (core extracted, other blocks schematic, runs build/work/before_tree/build/pump_before and build/work/pump_after at tt, build/work/before_tree/build/pump_ff_before and build/work/pump_ff_after at ff_hot).
 
 Substrate far from the flying plates
    Each bottom plate swings from vss to vdd with about 0.15 pF to the substrate, and the nearest substrate tap stood about 100 um away. A vss tap ring now surrounds each plate, 0.5 um outside its metal3. The fringe from the plate's edge to the ring's metal1 adds about 14 fF to drv (160.3 fF to vss against 146.7 fF), and the overhead at tt rose from 11.60% to 11.76% with the charge per window unchanged (runs build/work/variants/run_noring and build/work/core_after).
