@@ -51,9 +51,10 @@ meas tran iidle avg i(vcg) from=800n to=1200n > /dev/null
 let run_ua = -irun*1e6
 let idle_ua = -iidle*1e6
 
-* rising edges per pin, whole run and after req is released
+* rising edges per pin, whole run and from the release of req to the fall of en
+* gg rises when en falls, so the count stops before it
 let npts = length(time)
-let late = time[1,npts-1] gt 500n
+let late = (time[1,npts-1] gt 500n) & (time[1,npts-1] lt 1420n)
 foreach pin pa pb ta tb ga gb
   let dig = v($pin) gt vh
   let rise = pos(dig[1,npts-1] - dig[0,npts-2])
@@ -179,11 +180,24 @@ meas tran tedge when v(clk)=$&vh cross=last to=$&start > /dev/null
 let sample_ns = (start - tedge)*1e9
 
 * parked with req low and after en falls, dis follows en
+* with en low the gate phases gg stay high, so that the first gg edge after enable charges the ground-switch
+* boost capacitors, and parked after en falls means pa, pb, ta and tb low with ga and gb high
 let parked = 1
 foreach pin pa pb ta tb ga gb
   meas tran peak_req max v($pin) from=800n to=1195n > /dev/null
+  if peak_req gt 0.1*vh
+    let parked = 0
+  end
+end
+foreach pin pa pb ta tb
   meas tran peak_en max v($pin) from=1470n to=1500n > /dev/null
-  if peak_req gt 0.1*vh | peak_en gt 0.1*vh
+  if peak_en gt 0.1*vh
+    let parked = 0
+  end
+end
+foreach pin ga gb
+  meas tran least_en min v($pin) from=1470n to=1500n > /dev/null
+  if least_en lt 1.9*vh
     let parked = 0
   end
 end

@@ -20,6 +20,7 @@ xdut vdd 0 vneg vref clk en negpump
 .tran 0.5n {tstop}
 
 .meas tran vneg_enable_v find v(vneg) at={ten}
+.meas tran startup_peak_v max v(vneg) from={ten} to={tstop}
 
 .control
 set num_threads=1

@@ -21,11 +21,19 @@ xmcbs pwc vneg vss pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * 2 um long so that it cannot undo the disable boost before vneg is back
 xmpd cg gf vneg pwc sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* disable edge drops gf about 0.33 vdd through cf, which turns the pull-down off while vneg is still low
-* gf returns to vss through a weak pmos, 8 um long, that conducts only while vneg is below vss
-* cf against cfl sets the 0.33 ratio
-xcf gf disb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* pull-down gate held at vneg while the clamp gate is up, so that the pull-down stays off while disabled
+* the disable edge lifts the clamp gate, and this device takes gf to vneg within a few ns, before the
+* pull-down has moved the clamp gate by more than tens of millivolts
+* 1 um long so that it leaks well under a nanoampere into gf while enabled
+xmgf gf cg vneg pwc sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* the enable edge lifts gf about 0.14 vdd through cf, so the pull-down follows vneg from the first windows,
+* and the disable edge drops it as much
+* cf against cfl sets the 0.14 ratio, which keeps gf under 0.3 V above the n-well of its restorer at 1.98 V;
+* a larger cf forward-biased that junction at every enable
+xcf gf disb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcfl gf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* gf held at vss while enabled through a weak pmos, 8 um long, that conducts only while vneg is below vss
 xmfr gf vneg vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * keeper to vref while disabled, cascoded so that no pmos sees vref - vneg
@@ -35,6 +43,10 @@ xmku kp disb vref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd
 xmkc cg vss kp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * holds the node between the keepers, which ngspice otherwise drives far outside the rails
 xckp kp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* the well switches conduct only once vneg is a threshold below vss, so while the pump first takes vneg down
+* the p-well would float near vss; 12 um ties it to vneg, about six times its junctions to vss
+xcpw pwc vneg sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * clamp p-well to deep n-well, estimate
 cest_pwc pwc vdd 0.03p

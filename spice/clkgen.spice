@@ -27,6 +27,19 @@ xmnb upper b lower vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.
 xmnc lower c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clkgen_nand3
 
+.subckt clkgen_nand4 a b c d y vdd vss wn=1.68 wp=0.84
+* parallel pull-ups at 0.18 um
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* stack of four, input d nearest vss
+xmna y a upper vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnb upper b middle vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnc middle c lower vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnd lower d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clkgen_nand4
+
 .subckt clkgen_nor2 a b y vdd vss wn=0.42 wp=1.26
 * stacked pull-ups, input b nearest the output
 xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -36,13 +49,15 @@ xmna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 xmnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clkgen_nor2
 
-* static latch, transparent while clk_on is low, q = not d
-.subckt clkgen_latch d clk_on clk_off q vdd vss
+* static latch, transparent while clk_on is low, q = not d, q held low while clear is high
+.subckt clkgen_latch d clk_on clk_off clear q vdd vss
 * transmission gate, minimum size because it only drives the storage node
 xmtn d clk_off store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp d clk_on store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output inverter, drives one gate input
-xout store q vdd vss clkgen_inv wn=0.42 wp=0.84
+* output gate, drives one gate input
+* the clear acts on the output and not through the clocked path, because the operating point can leave a
+* latch set before the first clock edge, and a set latch opens a window while enable is low
+xout clear store q vdd vss clkgen_nor2 wn=0.42 wp=1.26
 * clocked feedback, minimum size so the transmission gate overrides it at once
 xmfp1 hold_p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfp2 store clk_off hold_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,10 +79,10 @@ xmn3 lower y vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 .ends clkgen_schmitt
 
 * one side, open while clk_on is high, request sampled while it is low
-.subckt clkgen_side sample_b clk_on clk_off other_idle ph gt gg idle vdd vss
+.subckt clkgen_side sample_b clk_on clk_off other_idle en en_b ph gt gg idle vdd vss
 
-* request latch
-xlatch sample_b clk_on clk_off armed vdd vss clkgen_latch
+* request latch, cleared while enable is low
+xlatch sample_b clk_on clk_off en_b armed vdd vss clkgen_latch
 
 * window gate, small because it loads only three gates
 * it stays shut until the other side is idle, so the dead time is the other second delay plus this first delay
@@ -94,7 +109,9 @@ xsense2 delay2 idle vdd vss clkgen_inv wn=0.64 wp=1.92 len_n=0.6 len_p=0.6
 
 * output phases, each drives one driver input of about 6 fF
 xgt open_b idle gt vdd vss clkgen_nor2 wn=0.42 wp=1.26
-xgg open_b ph_copy_b idle gg vdd vss clkgen_nand3 wn=1.26 wp=0.84
+* gg is held high while enable is low, so the first gg edge after enable is a fall that charges the
+* ground-switch boost capacitor; a first rise from an empty capacitor lifts the ground-switch gate above its n-well
+xgg open_b ph_copy_b idle en gg vdd vss clkgen_nand4 wn=1.68 wp=0.84
 .ends clkgen_side
 
 .subckt clkgen clk en req pha phb gta gtb gga ggb dis vdd vss
@@ -103,18 +120,36 @@ xgg open_b ph_copy_b idle gg vdd vss clkgen_nand3 wn=1.26 wp=0.84
 xclk1 clk clk_b vdd vss clkgen_inv
 xclk2 clk_b clk_buf vdd vss clkgen_inv
 
-* enable, dis is its own stage so the level shifter load stays off the logic
+* enable
 xen1 en en_b vdd vss clkgen_inv
 xen2 en_b en_buf vdd vss clkgen_inv
-xdis en_buf dis vdd vss clkgen_inv
 
 * request, the schmitt trigger squares a slow comparator edge
 xreq1 req req_b vdd vss clkgen_schmitt
 xreq2 req_b req_buf vdd vss clkgen_inv
 xreq3 req_buf en_buf sample_b vdd vss clkgen_nand2
 
+* clamp release
+* the clamp holds the output at vss after enable until the first request, because the comparator's start-up
+* hold lets the load lift the output for about 0.4 us otherwise
+* the first request sets the release node and enable low clears it, and the resistor from en_buf holds it set
+* 1.9 MOhm into 1 pF also sets it about 1.5 us after enable without a request, well after the comparator's first
+* request, so that with enable high the operating point has one state only
+xrelease_set release sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrelease_clear release en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrelease_res1 en_buf release1 vss sky130_fd_pr__res_high_po w=0.35 l=480
+xrelease_res2 release1 release2 vss sky130_fd_pr__res_high_po w=0.35 l=480
+xrelease_res3 release2 release3 vss sky130_fd_pr__res_high_po w=0.35 l=480
+xrelease_res4 release3 release vss sky130_fd_pr__res_high_po w=0.35 l=480
+xrelease_cap release vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* the schmitt trigger squares the slow ramp of the resistor
+xrelease_sense release running_b vdd vss clkgen_schmitt
+xrunning running_b running vdd vss clkgen_inv
+* dis is its own stage so the level shifter load stays off the logic
+xdis running dis vdd vss clkgen_inv
+
 * side a fires while clk is high, side b while it is low
-xsidea sample_b clk_buf clk_b idle_b pha gta gga idle_a vdd vss clkgen_side
-xsideb sample_b clk_b clk_buf idle_a phb gtb ggb idle_b vdd vss clkgen_side
+xsidea sample_b clk_buf clk_b idle_b en_buf en_b pha gta gga idle_a vdd vss clkgen_side
+xsideb sample_b clk_b clk_buf idle_a en_buf en_b phb gtb ggb idle_b vdd vss clkgen_side
 
 .ends clkgen
