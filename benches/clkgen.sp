@@ -62,7 +62,14 @@ foreach pin pa pb ta tb ga gb
   let late_$pin = mean(rise*late)*length(rise)
 end
 
-* guards and gta on-time of every window
+* guards and gta on-time of every window that opens before 1400 ns
+* en cuts the side a window that opens at 1410 ns, and gg then stays high, so that window has no gg fall to time
+let early = time[1,npts-1] lt 1400n
+foreach pin ta tb
+  let dig = v($pin) gt vh
+  let rise = pos(dig[1,npts-1] - dig[0,npts-2])
+  let early_$pin = mean(rise*early)*length(rise)
+end
 let guard_d45 = 1
 let guard_d55 = 1
 let guard_late = 1
@@ -73,7 +80,7 @@ let count_d45 = 0
 let count_d55 = 0
 foreach side a b
   let k = 1
-  let count = all_t$side
+  let count = early_t$side
   while k le count
     meas tran tgr when v(t$side)=$&vh rise=$&k > /dev/null
     meas tran tgf when v(t$side)=$&vh fall=1 from=$&tgr > /dev/null

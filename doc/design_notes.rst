@@ -16,19 +16,28 @@ Output-switch p-well lagging a falling fly edge
    In regulation at ff_hot and 200 uA, the pump bench showed fly 0.39 V below the output-switch p-well at the start of every window, because the 4 um well switches could not follow the 0.2 ns edge. At 125 C the kit's diode model passes more than 1 uA through the output-switch source junction at that bias. The p-well and n-well switches are now 16 um, which gives 0.29 V (run build/work/circuit/final2).
 
 Empty ground-switch boost capacitor at a cold start
-   In the startup bench the ground-switch gate starts at vss with its boost capacitor empty, so the first gga edge lifts the gate about 0.65 vdd above vss. The 1 um restorer could not return it before drv fell, and the gate stood 2.08 V above fly at tt and 2.34 V with ss transistors at 1.98 V and -40 C. With an 8 um restorer the start-up peak is 1.89 V at tt, 1.96 V at ss_cold and 2.08 V with ss transistors at 1.98 V and -40 C (runs build/work/circuit/final and build/work/circuit/cross_startup). The first lift still forward-biases the restorer drain into the switch's n-well by 0.67 V to 0.77 V. This needs the boost capacitors charged before the first window and is open.
+   In the startup bench the ground-switch gate starts at vss with its boost capacitor empty, so the first gga edge lifts the gate about 0.65 vdd above vss. The 1 um restorer could not return it before drv fell, and the gate stood 2.08 V above fly at tt and 2.34 V with ss transistors at 1.98 V and -40 C. With an 8 um restorer the start-up peak is 1.89 V at tt, 1.96 V at ss_cold and 2.08 V with ss transistors at 1.98 V and -40 C (runs build/work/circuit/final and build/work/circuit/cross_startup). The first lift still forward-biased the restorer drain into the switch's n-well, by 0.68 V at tt, 0.64 V at ss_cold and 0.69 V at ff_hot (core extracted, other blocks schematic, runs build/work/base_tt, base_ss_cold and base_ff_hot). The clock generator now holds gg high while enable is low, so the first gg edge after enable is a fall, which charges the boost capacitor and takes the gate below vss long before the first window. The restorer drain now rises no more than 0.13 V to 0.18 V above its n-well (runs build/work/v4, same configuration).
 
 Output above vss before the first window
-   The clamp lets go of vneg at enable, but the comparator holds off the first request for its start-up hold of about 0.4 us. In the startup bench the load lifts vneg to +0.13 V to +0.26 V in that time, so the first windows lift fly to vdd plus vneg and couple the ground-switch boost node up to 2.09 V at ff_hot. This is open. A clamp released later than enable, or a shorter hold, would remove it. A clamp whose ck bottom plate fell slowly was tried and dropped, because its weakly held bottom plate was pulled below vss by the output and put 2.06 V across the buffer.
+   The clamp lets go of vneg at enable, but the comparator holds off the first request for its start-up hold of about 0.4 us. In the startup bench the load lifts vneg to +0.13 V to +0.26 V in that time, so the first windows lift fly to vdd plus vneg and couple the ground-switch boost node up to 2.09 V at ff_hot. A clamp whose ck bottom plate fell slowly was tried and dropped, because its weakly held bottom plate was pulled below vss by the output and put 2.06 V across the buffer. The clock generator now drives dis from a release node that the first request sets and enable low clears, so the clamp holds vneg until the pump starts. The highest output after enable fell from 0.214 V, 0.203 V and 0.228 V at tt, ss_cold and ff_hot (runs build/work/base_tt, base_ss_cold and base_ff_hot) to 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot (row ``startup_peak``, runs build/work/v4, core extracted, other blocks schematic). A resistor from en_buf also sets the release node 1.2 us to 2.5 us after enable without a request (clock generator alone at ff_hot and ss_cold, run build/work/release), well after the comparator's first request at about 0.4 us, so that a bench which starts with enable high finds one operating point only.
 
 Window open at the operating point
-   At ss and ff the operating point of the startup bench leaves a side b window open with enable low, and it closes at the first clock edge, 10 ns into the run, with the flying capacitor empty. The output-switch restorer is forward-biased by 0.79 V at ss_cold, 0.80 V at ff_hot and 0.93 V with ss transistors at 1.98 V and -40 C, and the ground-switch boost node reaches 2.09 V at ff_hot. This is open, and it needs the clock generator to block every window while enable is low.
+   At ss and ff the operating point of the startup bench leaves a side b window open with enable low, and it closes at the first clock edge, 10 ns into the run, with the flying capacitor empty. The output-switch restorer is forward-biased by 0.79 V at ss_cold, 0.80 V at ff_hot and 0.93 V with ss transistors at 1.98 V and -40 C, and the ground-switch boost node reaches 2.09 V at ff_hot. The output of each request latch is now a nor gate with the inverted enable, so the latch is cleared while enable is low and the operating point has one state only. Before enable the largest forward bias is now 8 mV, in the clamp (runs build/work/v4, core extracted, other blocks schematic).
 
 Start-up repair set aside
    A second attempt at the start-up rows combined a 40 um ground-switch restorer, a clock generator that blocks every window while enable is low and fires two priming windows after enable to charge the boost capacitors, and a clamp held until the comparator's first request. On the schematic it gave 1.93 V and 0.348 V at tt in the startup bench, but 0.528 V of forward bias at ss_cold and 2.12 V across a device with ss transistors at 1.98 V and -40 C, and the priming windows left the clock generator bench unable to find the gate-phase edges that it times. It was set aside unfinished, and the start-up rows stay open with both attempts recorded.
 
 Third start-up attempt set aside
    The third attempt cleared the request latches while enable was low, so no window could open at the operating point, fired one priming window per side after enable (ph first, gg only after idle fell, no gt), and held the clamp from a comparator output until the first request. It added 1 MOhm of poly from the clamp's gf to vss, an 8 um ck, and 0.5 MOhm of poly and a 12 um MiM from the clamp p-well to vneg. On the schematic it removed the lift of vneg above vss before the first window and the forward bias of the window left open at the operating point, but startup_forward stayed at 0.48 V to 0.61 V and startup_stress rose to 2.17 V at ff_hot (runs build/work/startup/fin_tt, fin_ss_cold, fin_ff_hot and fin_x). The comparator's new output and the poly raised the idle supply current from 5.3 uA to between 12 uA and 16 uA. The remaining forward bias comes from two places in the core. In the priming window the 8 um restorer cannot hold the ground-switch gate against the sub-nanosecond bg edge, and at the first fall of fly from rest the output-switch p-well lags fly by 0.35 V to 0.39 V, because its switch turns on only a threshold below vneg. A 40 um restorer took the first under 0.3 V but raised the idle current at ss_cold to 32.5 uA, over its 30 uA row. The attempt was not kept, and both start-up rows stay open with three attempts recorded.
+
+Output-switch p-well at the first fall of fly
+   The first fall of fly after enable leaves the output-switch p-well above fly by 0.439 V at tt, 0.437 V at ss_cold and 0.417 V at ff_hot in the startup bench (runs build/work/v4, core extracted, other blocks schematic). Before the first window the p-well rests near vss beside fly, while in later windows it rests 0.3 V or more below fly, so the lag of its switch, which conducts only once fly is a threshold below vneg, all appears as forward bias. The first gg rise used to couple fly up by a few tens of millivolts before the fall, so the fix of the empty boost capacitor made this about 0.03 V worse. A 48 um switch to fly in place of 16 um gave 0.385 V at tt and 0.391 V at ss_cold (runs build/work/a2_tt and a2_ss_cold), and with a 32 um n-well switch as well the pump bench gave 47.85% at tt and 200 uA (run build/work/a2_pump_tt) against 48.15% before. Neither was kept, and this is open.
+
+Ground-switch n-well at rising fly edges during start-up
+   While vneg is still between vss and about -0.6 V, fly rises to about 1.5 V at the end of each window, and the n-well switch to fly conducts only once fly is a pmos threshold above the well. Fly then stands up to 0.360 V at tt, 0.346 V at ss_cold and 0.387 V at ff_hot above the n-well (runs build/work/v4). A 32 um switch to fly gave 0.332 V at tt and 0.345 V at ss_cold (runs build/work/a2_tt and a2_ss_cold) but cost efficiency with the p-well switch above, and this is open.
+
+Start-up stress at ff_hot
+   The row ``startup_stress`` reads 2.086 V at ff_hot (runs build/work/v4), across the ground-switch boost driver's nmos of side b, when the first rises of fly to about 1.5 V lift bg above vdd. It did not fall to the 2.04 V of the Miller overshoot in regulation.
 
 Output clamp undone by its own pull-down
    The first clamp held its gate at vneg through an nmos whose gate sat at vss. When enable fell in regulation in the disable bench, the capacitor from the disable edge lifted the clamp gate, but that pull-down still had 1 V of drive and returned the gate to vneg within 40 ns, so vneg drifted up under the load to +0.36 V. The pull-down gate now has a small capacitor from the disable edge of its own, which takes it about 0.33 vdd below vss while vneg is still low, and a weak pmos restores it only while vneg is below vss.
@@ -46,7 +55,13 @@ Keeper too weak for 200 uA at ss_cold
    After enable fell under 200 uA, the disable bench peaked at +0.34 V at ss_cold and +0.33 V with slow transistors and low passives at 1.62 V and -40 C, about 1.6 us later. The keeper cascode, 0.42 um wide, sat near its threshold at -40 C and lifted the clamp gate at only 0.16 V/us. A low-threshold cascode was tried, but at ff_hot it leaked the node between the keepers to 0.06 V below vss and put 2.05 V across the keeper switch. A cascode gated by gf in a well of its own was forward-biased at the disable edge. The keeper devices are now standard 16 um pmos, and the peak is 7.5 mV in both cases (runs build/work/circuit/final and build/work/circuit/cross).
 
 Clamp gate kicked below its well at enable
-   The 1.25 pF ck moved the clamp gate by 0.95 vdd, so an enable edge took it from vref to -0.68 V at 1.98 V, and the startup bench showed the pull-down drain forward-biased into the clamp p-well by 0.69 V with ss transistors at -40 C and 0.46 V at ff_hot. ck is now 12 um square, about 0.3 pF, which moves the gate by about 0.8 vdd and leaves it no lower than -0.38 V. The pull-down drain is still forward-biased by 0.55 V with ss transistors at 1.98 V and -40 C, and at a cold start the enable edge lifts gf about 0.6 V above vss, which forward-biases the drain of its restoring pmos by 0.53 V to 0.65 V. Both are open.
+   The 1.25 pF ck moved the clamp gate by 0.95 vdd, so an enable edge took it from vref to -0.68 V at 1.98 V, and the startup bench showed the pull-down drain forward-biased into the clamp p-well by 0.69 V with ss transistors at -40 C and 0.46 V at ff_hot. ck was made 12 um square, about 0.3 pF, which moves the gate by about 0.8 vdd and leaves it no lower than -0.38 V. The pull-down drain is still forward-biased by 0.55 V with ss transistors at 1.98 V and -40 C, which is open. With the clamp p-well tied to vneg (see below) the 12 um ck took the gate 0.354 V below the p-well at ff_hot (run build/work/v3), so ck is now 11.5 um square, which gives 0.26 V at tt, 0.17 V at ss_cold and 0.33 V at ff_hot (runs build/work/v4).
+
+Pull-down gate lifted at enable
+   cf, 7 um square, lifted gf by 0.33 vdd at every enable, and its restorer returned gf only once vneg was below vss, so the restorer's drain was forward-biased into its n-well at vss by 0.585 V for 0.91 us at tt, 0.534 V for 1.2 us at ss_cold and 0.624 V for 0.6 us at ff_hot (runs build/work/base_tt, base_ss_cold and base_ff_hot). An nmos from gf to vneg gated by the clamp gate was tried first. With the pull-down it formed a latch, whose operating point in the core bench left the clamp on and drawing 22.8 mA at tt, and an enable with vneg already regulated latched the clamp on in the burst bench, so that no window charge could be measured (run build/work/v1). cf is now 4 um square, which lifts gf by about 0.14 vdd, and 1 MOhm of poly returns gf to vss about 0.25 us after either edge. gf now peaks 0.24 V at tt, 0.23 V at ss_cold and 0.26 V at ff_hot above vss (runs build/work/v4). The smaller kick at the disable edge turns the pull-down off less firmly, but the keeper overrides it, and the disable bench still peaks at 7.9 mV (runs build/work/v4).
+
+Clamp p-well lagging vneg at start-up
+   The clamp's well switches conduct only once vneg is a threshold below vss. While the pump first takes vneg down, the p-well floated near vss and stood 0.395 V above vneg at ss_cold (run build/work/base_ss_cold), forward-biasing the clamp's drain. A 12 um MiM from the p-well to vneg, about six times the p-well's junctions to vss, now carries it along, and 1 MOhm of poly to vneg sets it at the operating point, which had left it 0.2 V above vneg at ss_cold. The p-well now rises no more than 0.07 V above vneg (runs build/work/v4).
 
 Clock generator
 ---------------
@@ -68,6 +83,9 @@ Schmitt hysteresis too wide
 
 Latch state at the operating point
    At ss_cold the operating point needed gmin stepping and left side b's latch set with enable low. The clock generator bench raises enable at 40 ns, after both latches have sampled it low.
+
+Gate phases held high while disabled
+   With gg held high while enable is low, the window that the clock generator bench cuts by dropping enable at 1425 ns leaves gg high, and the timing loop stopped on a gg fall that never came (run build/work/v1). The bench now times the windows that open before 1400 ns and counts edges only until enable falls, and its parked state after enable falls is pa, pb, ta and tb low with ga and gb high.
 
 Comparator
 ----------

@@ -133,9 +133,10 @@ xreq3 req_buf en_buf sample_b vdd vss clkgen_nand2
 * the clamp holds the output at vss after enable until the first request, because the comparator's start-up
 * hold lets the load lift the output for about 0.4 us otherwise
 * the first request sets the release node and enable low clears it, and the resistor from en_buf holds it set
-* 1.9 MOhm into 1 pF also sets it about 1.5 us after enable without a request, well after the comparator's first
-* request, so that with enable high the operating point has one state only
-xrelease_set release sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.9 MOhm into 1 pF also sets it 1.2 us to 2.5 us after enable without a request, well after the comparator's
+* first request at about 0.4 us, so that with enable high the operating point has one state only
+* 4 um charges the 1 pF within a few nanoseconds of the request
+xrelease_set release sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrelease_clear release en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrelease_res1 en_buf release1 vss sky130_fd_pr__res_high_po w=0.35 l=480
 xrelease_res2 release1 release2 vss sky130_fd_pr__res_high_po w=0.35 l=480
