@@ -111,6 +111,7 @@ xsense2 delay2 idle vdd vss clkgen_inv wn=0.64 wp=1.92 len_n=0.6 len_p=0.6
 xgt open_b idle gt vdd vss clkgen_nor2 wn=0.42 wp=1.26
 * gg is held high while enable is low, so the first gg edge after enable is a fall that charges the
 * ground-switch boost capacitor; a first rise from an empty capacitor lifts the ground-switch gate above its n-well
+* the stack of four is 1.68 um wide, so gg falls about as fast as from the stack of three at 1.26 um
 xgg open_b ph_copy_b idle en gg vdd vss clkgen_nand4 wn=1.68 wp=0.84
 .ends clkgen_side
 
@@ -137,6 +138,7 @@ xreq3 req_buf en_buf sample_b vdd vss clkgen_nand2
 * first request at about 0.4 us, so that with enable high the operating point has one state only
 * 4 um charges the 1 pF within a few nanoseconds of the request
 xrelease_set release sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.84 um clears it within about 10 ns of enable falling
 xrelease_clear release en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrelease_res1 en_buf release1 vss sky130_fd_pr__res_high_po w=0.35 l=480
 xrelease_res2 release1 release2 vss sky130_fd_pr__res_high_po w=0.35 l=480
