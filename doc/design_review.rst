@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3, and a review of the first circuit, from its netlists, raw files and extra runs of its benches, added E1 to E7. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3, a review of the first circuit, from its netlists, raw files and extra runs of its benches, added E1 to E7, and a review of the drawn core, the start-up, the model and the datasheet, from the CI run of commit 28a258d on a clean clone and runs of copies of it, added F1 to F11. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,58 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - ``make crossings`` exists and writes doc/crossings.rst. The test inputs include the model file through ``$PDK_ROOT``.
      - Makefile, tests/cases/reverse.
+   * - F1
+     - At the first gg edge after enable the ground-switch gate restorer's drain was forward-biased into the switch's n-well by 0.681 V at tt, 0.690 V at ff_hot and 0.641 V at ss_cold, because the boost capacitor started empty and the edge lifted the gate to about +1.1 V.
+     - major
+     - The clock generator holds gg high while enable is low, so the first gg edge after enable is a fall, which charges the boost capacitor and takes the gate below vss. The restorer's junction now reads 0.163 V at tt, 0.182 V at ss_cold and 0.135 V at ff_hot (startup bench, core extracted, other blocks schematic).
+     - Row startup_forward, startup bench at every corner. ``clkgen`` checks the new parked state, gg high with every other phase low after enable falls.
+   * - F2
+     - The enable edge lifted the clamp's gf by about 0.33 vdd through cf, and its restorer returned gf only once vneg was below vss, so the restorer's drain sat 0.53 V to 0.62 V above its n-well for 0.6 us to 1.2 us.
+     - major
+     - cf is 4 um instead of 7 um, so the edge lifts gf by about 0.14 vdd, and 1 MOhm of poly returns gf to vss whatever vneg does. The junction now reads 0.225 V to 0.258 V. An nmos from gf to vneg gated by the clamp gate was tried first and latched the clamp on.
+     - Row startup_forward. Rows disable_hold, disable_peak and disable_forward hold the clamp's other duty.
+   * - F3
+     - At ff_hot the operating point left phb, gtb and ggb high with enable low, and the first clock edge forward-biased side b's output-switch restorer by 0.758 V. That event was the printed startup_forward figure, named only by an extracted device number.
+     - major
+     - The request latches are cleared while enable is low, so no window can exist while disabled, and the largest forward bias before enable is now 6 mV to 8 mV. The stress and forward notes name the schematic device that matches the extracted one by model, gate, body, drain and source, length and finger width, with the extracted name beside it.
+     - Rows startup_forward and startup_stress scan the whole run. tests/test_pump_figures.py holds extracted fingers with drain and source swapped, a device of another width and two alike schematic devices.
+   * - F4
+     - The first fall of fly from rest leaves the output-switch p-well 0.36 V to 0.41 V above fly, because the p-well rests at vss beside fly and its switch conducts only once fly is a threshold below vneg.
+     - minor
+     - OPEN_F4
+     - Row startup_forward, startup bench at every corner.
+   * - F5
+     - Under 200 uA vneg rose to +0.20 V to +0.23 V about 400 ns after enable, because the clamp let go at enable and the comparator's first request came 400 ns later. No row held it.
+     - major
+     - The clamp now holds the output until the first request: a release node in the clock generator is set by the first request and cleared by enable low, and poly into a MiM sets it about 1.5 us after enable if no request comes. New row startup_peak, the highest output from enable to regulation, at most 0.1 V: 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot. The clamp p-well has a MiM and poly to vneg, because it lagged vneg by 0.395 V at ss_cold while the pump first took vneg down.
+     - Row startup_peak, startup bench at every corner. Row idle_current holds the cost of the release logic.
+   * - F6
+     - The extracted netlist adds 845 fF between fly and drv of each side, Magic's metal4-over-metal3 value across the plate, where the capm plate lies between the two metals and the MiM model already counts that area. The core's charge at ss_cold read 13.71 pC with it and 13.21 pC without.
+     - major
+     - doc/layout.rst and the datasheet treat it as an error of the extraction and take no credit for it. ``make core-without-overlap`` runs the core bench at three corners on the netlist as extracted and on a copy without exactly those two capacitors. Without them the core moves 13.24 pC at ss_cold, against 12 pC in its row. Every bench still simulates the netlist as Magic writes it, so each figure that depends on the flying capacitance is quoted with and without it.
+     - ``make core-without-overlap``, doc/layout.rst.
+   * - F7
+     - Each flying capacitor's bottom plate swings 0 V to 1.98 V with 147 fF to the substrate, and the nearest substrate tap was about 100 um away.
+     - minor
+     - A vss tap ring surrounds each plate 0.5 um outside its metal3, with nothing under the plate. It adds about 14 fF on drv and 0.15 points of overhead at tt.
+     - signoff/pumpcore.toml (DRC, LVS, the core's row).
+   * - F8
+     - The model's ripple was 12 mV to 32 mV below the transistors' and its load-step deviation 11 mV to 14 mV low, because it fired one window per crossing where the transistors fired 1.35 to 2.56. The datasheet's 11 mV to 15 mV shift of the mean between loads was a model artefact.
+     - major
+     - The transistors start no window inside a half-period: each request latch is opaque during its own half-period. The extra windows come from the comparator, whose fall delay after a packet grows with how far above the threshold the output started. The model's comparator now sees vneg through one pole in each direction, fitted from the 10 mV step and a new step of one packet from the settled high state, and its clock generator has two sides with their latches and idle times. New row model_ripple, the model's ripple at 200 uA within 10 mV of the transistors': 2.5 mV to 6.0 mV. The model's mean now moves 1.4 mV to 3.8 mV between the loads, and the datasheet quotes the transistors.
+     - Row model_ripple in the model bench at every corner; ``comparator`` prints delay_packet_fall_ns and delay_packet_rise_ns; tests/test_model_fit.py holds known window schedules.
+   * - F9
+     - doc/characteristics.rst printed 1.62 V to 1.98 V and -40 C to 125 C where three corners were run, rows that depend on schematic blocks were labelled extracted, and the crossing extremes came from a tree with uncommitted changes.
+     - major
+     - The conditions name each corner that was run with its supply and temperature, and the crossings by count. The source names the cells that each figure depends on (core extracted, other blocks schematic). scripts/datasheet.py refuses a sign-off or crossing run stamped with uncommitted changes.
+     - tests/test_datasheet.py; the crossings and the datasheet regenerated from runs of committed trees.
+   * - F10
+     - At the crossing with ss transistors, low passives, 1.62 V and -40 C the 200 uA pump run gave no figures with 8 cycles in its window. The loop runs near its capacity there, and no row held the load margin.
+     - minor
+     - The window is set by a cycle count, 13 cycles of the longest cycle seen there at 200 uA. A run in which req never falls is read over the whole window with zero cycles. New row load_margin, the mean output at 250 uA within -1.10 V to -0.90 V at the three corners: -1.0038 V at tt, -1.0007 V at ss_cold and -1.0045 V at ff_hot.
+     - Row load_margin; doc/crossings.rst; tests/test_pump_figures.py holds a run at capacity.
+   * - F11
+     - A fresh clone in a folder with capital letters could not run a bench, because ngspice folds save and foreach lines to lower case, the script's path included.
+     - major
+     - Each bench runs its script on a shell line, whose case ngspice keeps, into a file of the run folder, and reads the list back with cat. ``make mixed-case``, part of ``make test``, runs the core bench from a copy under build/MixedCase/Disrev.
+     - ``make mixed-case`` in CI.

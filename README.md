@@ -55,10 +55,10 @@ The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at
 
 | cell | file | contents |
 |---|---|---|
-| clkgen | spice/clkgen.spice | req and en latches per half-period, RC delay cells with long-channel sense inverters, nested gate-control and ground-switch phases |
+| clkgen | spice/clkgen.spice | req latches per half-period, cleared while en is low, RC delay cells with long-channel sense inverters, nested gate-control and ground-switch phases (ground-switch phases held high while en is low), clamp release at the first request |
 | driver | spice/driver.spice | two-stage tapered buffer, six instances |
 | pumpcore | spice/pumpcore.spice, layout/pumpcore.py | final drv stages, flying capacitors, output and ground switches with their well switches, boost capacitors, boost drivers and gate restorers; drawn |
-| clamp | spice/clamp.spice | output clamp in its own p-well, its gate moved by capacitors from the enable edges, keeper to vref |
+| clamp | spice/clamp.spice | output clamp in its own p-well, its gate moved by capacitors from the release edges, keeper to vref |
 | divider | spice/divider.spice | 22 equal res_high_po units with MiM compensation across both legs |
 | comparator | spice/comparator.spice | PMOS input pair at vss in weak inversion, bias from vref, hysteresis by a steered current, CMOS output |
 | outcap | spice/outcap.spice | 20 units of 20 pF MiM, met3 plate on vss |
@@ -89,7 +89,8 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make` | the pump bench at the typical corner, both loads |
 | `make layout` | draws the pump core into build/gds/pumpcore.gds |
 | `make snapshot` | renders doc/pumpcore_layout.png from the GDS |
-| `make test` | the unit tests of the measurement scripts, the layout, then `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests of the measurement scripts and the layout reader, the layout, the core bench from a copy of the tree under a path with capital letters (`make mixed-case`), then `signoff run` on every configuration in signoff/ |
+| `make core-without-overlap` | the core bench at each corner on the extracted netlist and on a copy without the plate overlap that the extraction counts twice, outside CI |
 | `make crossings` | every bench at the eight crossing corners of crossings/crossings.toml, outside CI, and the table doc/crossings.rst |
 | `make load-steps` | load steps between 20 uA and 200 uA over 4 ms in the fitted model at each corner, outside CI, into doc/load_steps.csv and doc/load_steps.png |
 | `make efficiency-sweep` | efficiency against load from 1 uA to 250 uA in the fitted model at each corner, with the pump bench of the last sign-off run marked, outside CI, into doc/efficiency.csv and doc/efficiency.png |
