@@ -36,6 +36,13 @@ Output-switch p-well at the first fall of fly
 Ground-switch n-well at rising fly edges during start-up
    While vneg is still between vss and about -0.6 V, fly rises to about 1.5 V at the end of each window, and the n-well switch to fly conducts only once fly is a pmos threshold above the well. Fly then stands up to 0.360 V at tt, 0.346 V at ss_cold and 0.387 V at ff_hot above the n-well (runs build/work/v4). A 32 um switch to fly gave 0.332 V at tt and 0.345 V at ss_cold (runs build/work/a2_tt and a2_ss_cold) but cost efficiency with the p-well switch above, and this is open.
 
+Fourth attempt at the start-up forward bias
+   With the clamp and clock generator of the start-up repair, ``startup_forward`` reads 0.434 V at tt and 0.447 V at ss_cold, both at the first fall of fly into an output-switch p-well, and 0.407 V at ff_hot, where fly rises above a ground-switch n-well (runs build/work/base_tt, base_ss_cold and base_ff_hot). The n-well events reach 0.392 V, 0.386 V and 0.407 V. The pump bench gives 48.06% at tt and 200 uA (run build/work/pump_tt). All of these are core extracted, other blocks schematic.
+
+   The p-well follows the first fall of fly by capacitive division, about half of it, until its switch turns on a threshold below vneg, and after that the source junction of the output switch carries it. The lag depends little on the edge rate. An added 1 pF on each drv, which slows the fall about 2.4 times, still left 0.384 V. A low-threshold 16 um switch gave 0.404 V, and the KLayout deck asks for a gate of at least 0.35 um under lvtn (poly.1b), so a short low-threshold switch cannot be drawn. A capacitor from the p-well to ggi, whose fall at the start of each window was meant to pull the well down before fly moves, made it worse (0.483 V at tt), because the well switches restore the well before the fall and the capacitor then adds to the load. A capacitor from the n-well to fly moves the forward bias to the falling edge, where the well is pulled below vss. At tt 50 fF took fly over the n-well to 0.21 V but put vss 0.448 V over it, and 10 fF left 0.379 V at ff_hot while ss_cold reached 0.350 V on the falling edge.
+
+   The combination that met the limit at all three corners was 100 fF from each p-well to fly, the p-well switch to vneg reduced to 8 um and the n-well switch to fly widened to 48 um. ``startup_forward`` then read 0.327 V at tt, 0.338 V at ss_cold and 0.328 V at ff_hot, and ``startup_stress`` 2.076 V at ff_hot. The pump bench at tt and 200 uA gave 47.87% (runs build/work/exp/m_tt, m_ss_cold, m_ff_hot and pump_m). A 4 um p-well switch to vneg recovered only 0.02 points and let the p-well rise 0.37 V above vneg at ff_hot (runs build/work/exp/n_ff_hot and pump_n). These variants were simulated on the extracted core of the start-up repair with the capacitors added as ideal elements and the widths scaled in the extracted netlist, not drawn. In regulation the p-well is held at vneg while fly stands at vss, so a capacitor between them takes about 1 V times its value from the output in every window, about 0.6% of the 16 pC packet for 100 fF. The change costs about 0.2 points of efficiency at tt and was not kept, and ``startup_forward`` stays open.
+
 Start-up stress at ff_hot
    The row ``startup_stress`` reads 2.086 V at ff_hot (runs build/work/v4), across the ground-switch boost driver's nmos of side b, when the first rises of fly to about 1.5 V lift bg above vdd. It did not fall to the 2.04 V of the Miller overshoot in regulation.
 
