@@ -48,6 +48,8 @@ test: unit layout mixed-case signoff
 CROSSINGS := ss_hot,ff_cold,ff_hot_lowv,ss_cold_highv,ff_highpass_cold,ff_highpass_hot,ss_lowpass_cold,ss_lowpass_hot
 CROSSING_BENCHES := clkgen comparator core burst pump startup disable
 CROSSING_JOBS ?= 8
+comma := ,
+space := $(subst ,, )
 
 # signoff sim exits 1 for a missed row as well as for a failed run, so the table script decides, and it fails only
 # where a bench gave no value
@@ -58,7 +60,8 @@ crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log; \
 	$(PYTHON) scripts/crossing_table.py --config crossings/crossings.toml --run build/crossings \
-		--log build/crossings.log --corners $(CROSSINGS) --commit "$$commit" --out doc/crossings.rst
+		--log build/crossings.log --corners $(CROSSINGS) --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
+		--commit "$$commit" --out doc/crossings.rst
 
 # table and plots from the last make signoff and make crossings, which it does not run
 datasheet:

@@ -246,9 +246,9 @@ def collect(config, run, log, crossings):
     return results, core_source(printed, run / "netlists")
 
 
-def silent_runs(config, results, crossings):
-    """runs of a bench that gave no value to any of its rows"""
-    benches = [bench["name"] for bench in config["bench"]]
+def silent_runs(config, results, crossings, benches=None):
+    """runs of a bench that gave no value to any of its rows, among the benches that were run"""
+    benches = benches or [bench["name"] for bench in config["bench"]]
     silent = []
     for bench in benches:
         judged = [result for result in results.values() if result.row.bench == bench and not result.row.samples]
@@ -278,7 +278,7 @@ def list_table(header, lines):
     return text + [""]
 
 
-def document(config, config_path, results, source, crossings, commit, run, silent):
+def document(config, config_path, results, source, crossings, commit, run, silent, benches=None):
     corners = {corner["name"]: corner for corner in config["corner"]}
     sampled = [row.name for row in map(Row, config["spec"]) if row.samples]
     left_out = [name for name in sampled if name not in results]
@@ -289,8 +289,12 @@ def document(config, config_path, results, source, crossings, commit, run, silen
             f"The pump core was simulated from its {source}, and every other block from its schematic."]
     if left_out:
         text.append(f"The rows with mismatch samples ({', '.join(left_out)}) are left out, because the run passes ``--samples 0``.")
+    every = [bench["name"] for bench in config["bench"]]
+    skipped = [bench for bench in every if benches and bench not in benches]
+    if skipped:
+        text.append(f"The benches {', '.join(skipped)} are not run here, so their rows are left out.")
     text += ["",
-             f"Every bench of {config_path} runs once at each crossing corner below, where slow or fast transistors "
+             f"Every bench of {config_path} that is run here runs once at each crossing corner below, where slow or fast transistors "
              "meet the other end of the supply or temperature range, or the passives move against the transistors. "
              "Each figure is judged against the limit of its row. A row that the specification states at fewer corners, "
              "and every stretch row, is judged here too and marked, but binds nothing at these corners.", ""]
@@ -346,6 +350,7 @@ def main(argv=None):
     parser.add_argument("--log", type=Path, required=True, help="what signoff sim printed")
     parser.add_argument("--corners", required=True, help="the crossings, with commas between them")
     parser.add_argument("--commit", required=True, help="the commit that was simulated, as it should be printed")
+    parser.add_argument("--benches", help="the benches that were run, with commas between them (default every bench)")
     parser.add_argument("--out", type=Path, default=Path("doc/crossings.rst"))
     args = parser.parse_args(argv)
     crossings = [corner for corner in args.corners.split(",") if corner]
@@ -356,9 +361,15 @@ def main(argv=None):
         unknown = [corner for corner in crossings if corner not in known]
         if unknown:
             raise Failure(f"{args.config} has no corner {', '.join(unknown)}")
+        benches = [bench for bench in (args.benches or "").split(",") if bench]
+        named = {bench["name"] for bench in config["bench"]}
+        unknown = [bench for bench in benches if bench not in named]
+        if unknown:
+            raise Failure(f"{args.config} has no bench {', '.join(unknown)}")
         results, source = collect(config, args.run, args.log, crossings)
-        silent = silent_runs(config, results, crossings)
-        args.out.write_text(document(config, args.config, results, source, crossings, args.commit, args.run, silent))
+        silent = silent_runs(config, results, crossings, benches)
+        args.out.write_text(document(config, args.config, results, source, crossings, args.commit, args.run, silent,
+                                     benches))
     except Failure as error:
         print(f"error: crossing table: {error}", file=sys.stderr)
         return 1

@@ -197,12 +197,12 @@ def cases():
     yield
 
 
-def run(case, tmp_path, corners=CROSSINGS):
+def run(case, tmp_path, corners=CROSSINGS, benches=None):
     folder = CASES / case
     out = tmp_path / "crossings.rst"
     status = crossing_table.main(["--config", str((folder / "config.toml").relative_to(ROOT)), "--run", str(folder),
                                   "--log", str(folder / "signoff.log"), "--corners", corners, "--commit", "abc1234",
-                                  "--out", str(out)])
+                                  "--out", str(out)] + (["--benches", benches] if benches else []))
     return status, out.read_text() if out.exists() else ""
 
 
@@ -251,6 +251,22 @@ def test_bench_that_gave_no_value_fails_and_stays_in_the_table(case, message, tm
     assert status == 1
     assert message in text
     assert "gave no value" in capsys.readouterr().err
+
+
+def test_bench_left_out_of_the_run_is_named_and_not_failed(tmp_path, capsys):
+    status, text = run("no_clkgen", tmp_path, benches="pump")
+    assert status == 0
+    assert "The benches clkgen are not run here" in text
+    assert "bench clkgen" not in text and "gave no value" not in capsys.readouterr().err
+    # a bench that was run and gave nothing still fails
+    status, text = run("no_clkgen", tmp_path, benches="pump,clkgen")
+    assert status == 1 and "- bench clkgen at hot: no value" in text
+
+
+def test_unknown_bench_fails(tmp_path, capsys):
+    status, _ = run("known", tmp_path, benches="pump,mystery")
+    assert status == 1
+    assert "no bench mystery" in capsys.readouterr().err
 
 
 def test_row_that_signoff_left_unmeasured_shows_the_other_runs(tmp_path, capsys):
