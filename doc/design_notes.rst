@@ -34,7 +34,7 @@ Output-switch p-well at the first fall of fly
    The first fall of fly after enable leaves the output-switch p-well above fly by 0.439 V at tt, 0.437 V at ss_cold and 0.417 V at ff_hot in the startup bench (runs build/work/v4, core extracted, other blocks schematic). Before the first window the p-well rests near vss beside fly, while in later windows it rests 0.3 V or more below fly, so the lag of its switch, which conducts only once fly is a threshold below vneg, all appears as forward bias. The first gg rise used to couple fly up by a few tens of millivolts before the fall, so the fix of the empty boost capacitor made this about 0.03 V worse. A 48 um switch to fly in place of 16 um gave 0.385 V at tt and 0.391 V at ss_cold (runs build/work/a2_tt and a2_ss_cold), and with a 32 um n-well switch as well the pump bench gave 47.85% at tt and 200 uA (run build/work/a2_pump_tt) against 48.15% before. Neither was kept, and this is open.
 
 Ground-switch n-well at rising fly edges during start-up
-   While vneg is still between vss and about -0.6 V, fly rises to about 1.5 V at the end of each window, and the n-well switch to fly conducts only once fly is a pmos threshold above the well. Fly then stands up to 0.360 V at tt, 0.346 V at ss_cold and 0.387 V at ff_hot above the n-well (runs build/work/v4). A 32 um switch to fly gave 0.332 V at tt and 0.345 V at ss_cold (runs build/work/a2_tt and a2_ss_cold) but cost efficiency with the p-well switch above, and this is open.
+   While vneg is still between vss and about -0.6 V, fly rises to about 1.5 V at the end of each window, and the n-well switch to fly conducts only once fly is a pmos threshold above the well. Fly then stands up to 0.360 V at tt, 0.346 V at ss_cold and 0.387 V at ff_hot above the n-well (runs build/work/v4), and 0.392 V, 0.386 V and 0.407 V once the layout's diffusion strips follow the schematic, which puts more vss diffusion in that n-well (runs build/work/base_tt, base_ss_cold and base_ff_hot of the fourth attempt). A 32 um switch to fly gave 0.332 V at tt and 0.345 V at ss_cold (runs build/work/a2_tt and a2_ss_cold) but cost efficiency with the p-well switch above, and this is open.
 
 Fourth attempt at the start-up forward bias
    With the clamp and clock generator of the start-up repair, ``startup_forward`` reads 0.434 V at tt and 0.447 V at ss_cold, both at the first fall of fly into an output-switch p-well, and 0.407 V at ff_hot, where fly rises above a ground-switch n-well (runs build/work/base_tt, base_ss_cold and base_ff_hot). The n-well events reach 0.392 V, 0.386 V and 0.407 V. The pump bench gives 48.06% at tt and 200 uA (run build/work/pump_tt). All of these are core extracted, other blocks schematic.

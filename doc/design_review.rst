@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F4
      - The first fall of fly from rest leaves the output-switch p-well 0.36 V to 0.41 V above fly, because the p-well rests at vss beside fly and its switch conducts only once fly is a threshold below vneg.
      - minor
-     - OPEN_F4
+     - No change kept. On the extracted core the p-well stands 0.41 V to 0.45 V above fly at the first fall, and a second event of the same kind appeared: while vneg is near vss, fly rises to about 1.5 V and stands up to 0.41 V above the ground-switch n-well. 48 um p-well switches gave 0.385 V on the extracted core. 100 fF from each p-well to fly, an 8 um p-well switch to vneg and 48 um n-well switches met the limit at the three corners (0.327 V to 0.338 V, on edited extracted netlists), but cost 0.2 points of efficiency at tt, below the 48.0% budget of this repair, because any capacitance between the p-well and fly takes about 1 V times its value from the output in every window. startup_forward stays open in signoff/pending with its attempts.
      - Row startup_forward, startup bench at every corner.
    * - F5
      - Under 200 uA vneg rose to +0.20 V to +0.23 V about 400 ns after enable, because the clamp let go at enable and the comparator's first request came 400 ns later. No row held it.
