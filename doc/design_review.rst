@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F5
      - Under 200 uA vneg rose to +0.20 V to +0.23 V about 400 ns after enable, because the clamp let go at enable and the comparator's first request came 400 ns later. No row held it.
      - major
-     - The clamp now holds the output until the first request: a release node in the clock generator is set by the first request and cleared by enable low, and poly into a MiM sets it about 1.5 us after enable if no request comes. New row startup_peak, the highest output from enable to regulation, at most 0.1 V: 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot. The clamp p-well has a MiM and poly to vneg, because it lagged vneg by 0.395 V at ss_cold while the pump first took vneg down.
+     - The clamp now holds the output until the first request: a release node in the clock generator is set by the first request and cleared by enable low, and poly into a MiM sets it 1.2 us to 2.5 us after enable if no request comes. New row startup_peak, the highest output from enable to regulation, at most 0.1 V: 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot. The clamp p-well has a MiM and poly to vneg, because it lagged vneg by 0.395 V at ss_cold while the pump first took vneg down.
      - Row startup_peak, startup bench at every corner. Row idle_current holds the cost of the release logic.
    * - F6
      - The extracted netlist adds 845 fF between fly and drv of each side, Magic's metal4-over-metal3 value across the plate, where the capm plate lies between the two metals and the MiM model already counts that area. The core's charge at ss_cold read 13.71 pC with it and 13.21 pC without.

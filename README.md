@@ -14,7 +14,7 @@ What stays of the cross-coupled pump is its pair of antiphase branches: side a t
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/negpump.toml` at commit c3048c8 on a clean clone, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), and at no supply or temperature between them. doc/datasheet.rst gives every row with its minimum, typical and maximum over corners, crossings and mismatch. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked core extracted, other blocks schematic. The model rows hold the real-number model, fitted at each corner from the block benches of the same run, to the pump bench on transistors. Worst is the worst value over the corners and loads that the row covers.
+The figures below come from the CI run of `signoff run signoff/negpump.toml` at commit ae325c0 on a clean clone, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), and at no supply or temperature between them. doc/datasheet.rst gives every row with its minimum, typical and maximum over corners, crossings and mismatch. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked core extracted, other blocks schematic. The model rows hold the real-number model, fitted at each corner from the block benches of the same run, to the pump bench on transistors. Worst is the worst value over the corners and loads that the row covers.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from the CI run of `signoff run signoff/negpump.toml` at 
 | output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V | ff_hot, 200 uA | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0043% | ff_hot | core |
 
-The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up rows that miss are open in signoff/pending with their attempts: the forward bias left at start-up comes from the wells of the core at the first windows, and the one change found that meets it costs 0.2 points of efficiency at tt. The block benches add rows for the clock generator (dead time 2.69 ns to 4.48 ns, guards at least 1.28 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V, of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request (every window within 91% to 109% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults (a reversed boost polarity and swapped gate phases in the core, an open drain strap in the layout, and a divider unit drawn too narrow, which moves the fitted threshold of the model) were caught by the fault checks of the same run. Every row also ran once at eight crossing corners outside CI (`make crossings` at commit c3048c8), and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up rows that miss are open in signoff/pending with their attempts: the forward bias left at start-up comes from the wells of the core at the first windows, and the one change found that meets it costs 0.2 points of efficiency at tt. The block benches add rows for the clock generator (dead time 2.69 ns to 4.48 ns, guards at least 1.28 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V, of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request (every window within 91% to 109% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults (a reversed boost polarity and swapped gate phases in the core, an open drain strap in the layout, and a divider unit drawn too narrow, which moves the fitted threshold of the model) were caught by the fault checks of the same run, whose whole CI took 13 minutes on 8 cores. Every row also ran once at eight crossing corners outside CI (`make crossings` at commit c3048c8), and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
