@@ -5,12 +5,16 @@ CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 # shell text of the short commit, marked when the tree differs from it
 COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')
 
-.PHONY: all pump unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise core-without-overlap clean
+.PHONY: all pump pump-mismatch unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise core-without-overlap clean
 
 all: pump
 
-# regulated output at the typical corner, both loads
+# regulated output at the typical corner, both loads, without the mismatch samples
 pump: layout
+	signoff sim signoff/negpump.toml pump --corner tt --samples 0
+
+# the same with the ten mismatch samples of each load
+pump-mismatch: layout
 	signoff sim signoff/negpump.toml pump --corner tt
 
 unit:
@@ -30,14 +34,15 @@ signoff: layout
 		> build/signoff.commit; \
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the core bench from a copy of the tree whose path has capital letters, because ngspice folds most control
-# lines to lower case and a bench that names a script through the checkout's path fails there
-MIXED_CASE_DIR := build/MixedCase/Disrev
+# the core bench from a copy of the tree whose path has capital letters and a space, because ngspice folds most
+# control lines to lower case and the shell splits an unquoted path, and a bench that names a script through the
+# checkout's path fails there
+MIXED_CASE_DIR := build/Mixed Case/Disrev
 
 mixed-case:
-	@rm -rf build/MixedCase; mkdir -p $(MIXED_CASE_DIR); \
-	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(MIXED_CASE_DIR); \
-	cd $(MIXED_CASE_DIR) && $(KLAYOUT_PYTHON) layout/pumpcore.py && \
+	@rm -rf "build/Mixed Case"; mkdir -p "$(MIXED_CASE_DIR)"; \
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$(MIXED_CASE_DIR)"; \
+	cd "$(MIXED_CASE_DIR)" && $(KLAYOUT_PYTHON) layout/pumpcore.py && \
 	{ signoff sim signoff/negpump.toml core --corner tt --out build/core > build.log 2>&1; status=$$?; }; \
 	cat build.log; grep -q '^core tt: .*q_phase_pc=' build.log || { echo "mixed-case: the core bench gave no figures"; exit 1; }; \
 	exit $$status

@@ -70,9 +70,9 @@ set num_threads=1
 save i(vout) i(vsup) v(xcore.fly_a) v(xcore.mo_a) v(xcore.ng_a) @m.xclamp.xmcl.msky130_fd_pr__nfet_01v8[id]
 * ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
 * lines and the lists are read back from the run folder
-shell python3 $ROOT/scripts/reverse_charge.py --vectors | dd of=reverse.vectors status=none
-shell python3 $ROOT/scripts/reverse_charge.py --between fly_a vss | dd of=ground.vectors status=none
-shell python3 $ROOT/scripts/reverse_charge.py --between drv_a vdd | dd of=pullup.vectors status=none
+shell python3 "$ROOT/scripts/reverse_charge.py" --vectors | dd of=reverse.vectors status=none
+shell python3 "$ROOT/scripts/reverse_charge.py" --between fly_a vss | dd of=ground.vectors status=none
+shell python3 "$ROOT/scripts/reverse_charge.py" --between drv_a vdd | dd of=pullup.vectors status=none
 save `cat reverse.vectors`
 save `cat ground.vectors`
 save `cat pullup.vectors`

@@ -31,7 +31,7 @@ set num_threads=1
 save v(vneg) v(en)
 * ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
 * lines and the lists are read back from the run folder
-shell python3 $ROOT/scripts/pump_figures.py --vectors | dd of=figures.vectors status=none
+shell python3 "$ROOT/scripts/pump_figures.py" --vectors --no-loop | dd of=figures.vectors status=none
 save `cat figures.vectors`
 run
 write figures.raw `cat figures.vectors`

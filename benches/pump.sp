@@ -38,8 +38,8 @@ set num_threads=1
 save v(vneg) i(vsup)
 * ngspice folds save and foreach lines to lower case but keeps shell lines, so the scripts run on shell
 * lines and the lists are read back from the run folder
-shell python3 $ROOT/scripts/reverse_charge.py --vectors | dd of=reverse.vectors status=none
-shell python3 $ROOT/scripts/pump_figures.py --vectors | dd of=figures.vectors status=none
+shell python3 "$ROOT/scripts/reverse_charge.py" --vectors | dd of=reverse.vectors status=none
+shell python3 "$ROOT/scripts/pump_figures.py" --vectors | dd of=figures.vectors status=none
 save `cat reverse.vectors`
 save `cat figures.vectors`
 run

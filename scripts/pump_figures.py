@@ -281,8 +281,10 @@ def main(argv=None):
         table = cycle_table(args.cycles) if args.cycles else CYCLES
         netlist = Netlist.read(folder / DECK)
         if args.vectors:
-            names = required(netlist)
-            print(" ".join(f"v({name})" for name in names) + f" i({args.supply}) {load_vector}")
+            names = [f"v({name})" for name in required(netlist)]
+            if not args.no_loop:
+                names += [f"i({args.supply})", load_vector]
+            print(" ".join(names))
             return 0
         data = read_raw(folder / args.data)
         core = Place(netlist, CORE)

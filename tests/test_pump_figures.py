@@ -432,6 +432,14 @@ def test_main_lists_the_vectors_to_save(capsys):
     assert "i(vsup)" in names and "@iload[current]" in names and "v(0)" not in names
 
 
+def test_main_lists_only_voltages_without_the_loop(capsys):
+    folder = run_folder("vectors", None)
+    assert pump_figures.main(["--dir", str(folder), "--vectors", "--no-loop"]) == 0
+    names = capsys.readouterr().out.split()
+    assert "v(xdut.xcore.fly_a)" in names and "v(vneg)" in names
+    assert "i(vsup)" not in names and "@iload[current]" not in names
+
+
 @pytest.mark.parametrize("name, damage, message", [
     ("missing", None, "missing"),
     ("garbled", b"Title: x\nNo. Variables: nine\n", "garbled"),
