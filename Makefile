@@ -5,7 +5,7 @@ CONFIGS := signoff/negpump.toml signoff/pumpcore.toml
 # shell text of the short commit, marked when the tree differs from it
 COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + uncommitted changes')
 
-.PHONY: all pump pump-mismatch unit layout snapshot signoff test mixed-case crossings datasheet load-steps efficiency-sweep noise core-without-overlap clean
+.PHONY: all pump pump-mismatch unit layout snapshot signoff test mixed-case tied-high ramps crossings datasheet load-steps efficiency-sweep noise core-without-overlap clean
 
 all: pump
 
@@ -67,6 +67,16 @@ crossings: layout
 	$(PYTHON) scripts/crossing_table.py --config crossings/crossings.toml --run build/crossings \
 		--log build/crossings.log --corners $(CROSSINGS) --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
 		--commit "$$commit" --out doc/crossings.rst
+
+# power-up with enable tied to the supply through 10 kOhm, outside the supported sequence, and power-ups with the
+# supply ramped over 1 us and 100 us at the typical corner; all kept out of make test and CI
+tied-high: layout
+	signoff sim signoff/negpump.toml startup --corner tt,ss_cold,ff_hot --at tied=1 --out build/tied-high -j 3
+
+ramps: layout
+	signoff sim signoff/negpump.toml startup --corner tt --at tramp=1u --out build/ramp-1us -j 1 & \
+	signoff sim signoff/negpump.toml startup --corner tt --at tramp=100u --out build/ramp-100us -j 1; \
+	status=$$?; wait $$! || status=1; exit $$status
 
 # table and plots from the last make signoff and make crossings, which it does not run
 datasheet:

@@ -18,7 +18,7 @@ TYPICAL_LOAD = "200u"
 
 # benches by what they simulate, where the model bench also prints figures of the pump on transistors: the cells
 # beside the core of those that hold it, which stay schematic when the core is extracted
-CORE_BENCHES = {"pump": "other blocks", "startup": "other blocks", "disable": "other blocks",
+CORE_BENCHES = {"pump": "other blocks", "startup": "other blocks", "disable": "other blocks", "clock": "other blocks",
                 "core": "drivers and clamp", "burst": "clock generator, drivers and clamp"}
 SCHEMATIC_BENCHES = {"clkgen", "comparator"}
 MODEL_BENCH = "model"
@@ -444,7 +444,7 @@ def plot_startup(data, marks, path, caption):
     top.axvline(reach, color="tab:red", linewidth=0.8,
                 label=f"90% reached, {reach - enable:.3f} us after enable")
     top.set_ylabel("vneg (V)")
-    top.set_title("Start-up after enable, tt, 200 uA load", fontsize=10)
+    top.set_title("Power-up with en low, then start-up after enable, tt, 200 uA load", fontsize=10)
     top.legend(fontsize=8, loc="upper right")
     top.grid(alpha=0.3)
 

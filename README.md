@@ -52,7 +52,7 @@ The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at
 | vneg | output | -1.0 V, 20 uA to 200 uA | regulated negative rail, clamped near vss while en is low |
 | vref | input | 1.2 V | top of the feedback divider (about 5 uA), comparator bias (about 0.35 uA) and the disabled level of the clamp gate |
 | clk | input | 20 MHz, 0 to vdd, 45% to 55% duty | pump clock |
-| en | input | 0 to vdd | high enables the pump and the comparator |
+| en | input | 0 to vdd | high enables the pump and the comparator; must stay low until vdd is at least 1.62 V and vref has settled |
 
 ## Blocks
 
@@ -89,10 +89,13 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 
 | command | what it does |
 |---|---|
-| `make` | the pump bench at the typical corner, both loads |
+| `make` | the pump bench at the typical corner, both loads, without mismatch samples (about a minute) |
+| `make pump-mismatch` | the same with the ten mismatch samples of each load |
 | `make layout` | draws the pump core into build/gds/pumpcore.gds |
 | `make snapshot` | renders doc/pumpcore_layout.png from the GDS |
-| `make test` | the unit tests of the measurement scripts and the layout reader, the layout, the core bench from a copy of the tree under a path with capital letters (`make mixed-case`), then `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests of the measurement scripts and the layout reader, the layout, the core bench from a copy of the tree under a path with capital letters and a space (`make mixed-case`), then `signoff run` on every configuration in signoff/ |
+| `make tied-high` | the power-up with en tied to vdd through 10 kOhm at the three corners, outside CI |
+| `make ramps` | the power-up with the supply ramped over 1 us and over 100 us at tt, outside CI |
 | `make core-without-overlap` | the core bench at each corner on the extracted netlist and on a copy without the plate overlap that the extraction counts twice, outside CI |
 | `make crossings` | every bench at the eight crossing corners of crossings/crossings.toml, outside CI, and the table doc/crossings.rst |
 | `make load-steps` | load steps between 20 uA and 200 uA over 4 ms in the fitted model at each corner, outside CI, into doc/load_steps.csv and doc/load_steps.png |
