@@ -1,4 +1,4 @@
-.subckt comparator fb vref en req vdd vss
+.subckt comparator fb vref en req nbias vdd vss
 
 * bias current from vref
 * about 1.9 MOhm in four 480 um strips of 0.35 um poly, 0.34 uA from vref at tt
