@@ -4,6 +4,7 @@ disrev bursts: whole windows after pauses, clock generator and core, output held
 .include ../spice/driver.spice
 .include ../spice/pumpcore.spice
 .include ../spice/clamp.spice
+.include ../spice/comparator.spice
 
 .param tstop=2.2u
 
@@ -22,7 +23,10 @@ vreqsrc req_s 0 pwl(0 0 97n 0 97.5n {vdd} 172n {vdd} 172.5n 0 697n 0 697.5n {vdd
 rreq req_s req 10k
 creq req 0 10f
 
-xclkgen clk en req pha phb gta gtb gga ggb dis vdd 0 clkgen
+* comparator for nbias, its output left open
+xbias 0 vref en bias_req nbias vdd 0 comparator
+
+xclkgen clk en req nbias pha phb gta gtb gga ggb dis vdd 0 clkgen
 xdpha pha pha_in vdd 0 driver
 xdphb phb phb_in vdd 0 driver
 xdgta gta gta_in vdd 0 driver

@@ -27,6 +27,9 @@ xdut vdd 0 vneg vref clk en negpump
 .ic v(vneg)=-1.0 v(xdut.xcore.fly_a)=0 v(xdut.xcore.fly_b)=0
 .ic v(xdut.xcore.ng_a)={-0.55*vdd} v(xdut.xcore.ng_b)={-0.55*vdd} v(xdut.xclamp.cg)=-1.0
 .ic v(xdut.xcore.bg_a)=0 v(xdut.xcore.bg_b)=0
+* clock generator running: clock activity up, clamp released and ground switches enabled
+.ic v(xdut.xclkgen.activity)={vdd} v(xdut.xclkgen.bucket)={vdd}
+.ic v(xdut.xclkgen.release_b)=0 v(xdut.xclkgen.running_b)=0
 .tran 0.5n {tstop} {tsettle}
 
 * mean output, supply current and efficiency come from the post script, read between like states of the loop

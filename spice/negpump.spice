@@ -3,7 +3,7 @@
 .subckt negpump vdd vss vneg vref clk en
 
 * clock generator and phase drivers
-xclkgen clk en req pha phb gta gtb gga ggb dis vdd vss clkgen
+xclkgen clk en req nbias pha phb gta gtb gga ggb dis vdd vss clkgen
 xdrvpha pha pha_in vdd vss driver
 xdrvphb phb phb_in vdd vss driver
 xdrvgta gta gta_in vdd vss driver
