@@ -36,6 +36,8 @@ DEVICES = {
     # ground switch, n-well switches, restorer, boost capacitor and driver
     "mg": "pfet", "mwf": "pfet", "mwv": "pfet", "mgr": "pfet", "cbg": "mim",
     "mgp1": "pfet", "mgn1": "nfet", "mgp2": "pfet", "mgn2": "nfet",
+    # parks of fly and of the ground-switch gate
+    "mpf": "pfet", "mpg": "pfet",
 }
 
 # stated junctions may be rounded to two decimals or four significant digits
@@ -83,6 +85,9 @@ CUTS = {
 
 # buses of the devices that carry the transfer current, several mA at the peak
 CARRIERS = ("mdp", "mdn", "mo", "mg")
+
+# parks in the ground-switch well, on fly and on the gate, with gate and source on vss
+PARKS = ("mpf", "mpg")
 WIDE_BUS = 2.0
 NARROW_BUS = 0.5
 
@@ -522,17 +527,22 @@ def place(drawing, row_of, x, y):
     return devices, db.DBox(x, y, devices[-1].diff.right + RIGHT, y + height(drawing, shorts))
 
 
-def switches(drawing, shorts, nets, x, y, isolated):
+def switches(drawing, shorts, nets, x, y, isolated, parks=()):
     """switch on fly with its well switches and restorer in one well; (x, y) is the well's lower left corner.
 
     The big switch has fly on its lower bus and the common net (vneg or vss) on its upper one, and the ring is the
-    well (pw or nw). nets names the well, the common net and the gate.
+    well (pw or nw). nets names the well, the common net and the gate. parks, a drain on fly and a drain on the gate,
+    sit in a second row above the well switches, with the common net on their lower buses.
     """
     rect, stack = drawing.rect, drawing.via_stack
-    well_net, _, gate_net = nets
+    well_net, common_net, gate_net = nets
     margin = ISOLATION if isolated else WELL
     lower_nets = ("fly", well_net, well_net, gate_net)
     (big, first, second, restorer), inner = place(drawing, list(zip(shorts, lower_nets)), x + margin, y + margin)
+    parked = []
+    if parks:
+        parked, park_row = place(drawing, [(short, common_net) for short in parks], first.diff.left - LEFT, inner.top)
+        inner = inner + park_row
     well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
 
     # well ends of the well switches
@@ -566,6 +576,22 @@ def switches(drawing, shorts, nets, x, y, isolated):
     rect("MET2", db.DBox(restorer.below.left, restorer.below.bottom, right + JOINT, restorer.below.top))
     rect("MET2", db.DBox(right, restorer.below.bottom, right + JOINT, gate.top))
     joint = stack(db.DBox(right, gate.bottom, right + JOINT, gate.top), "MET2", "MET4")
+
+    # parks: gate pads down to the common strap, lower buses joined to them
+    # one narrow strap each, since a solid join would make the strap large metal1 and widen its spacing to 0.28 um
+    for device in parked:
+        rect("MET1", db.DBox(device.gate.left, common.top, device.gate.right, device.gate.top))
+        rect("MET1", db.DBox(device.gate.left, device.below.bottom, device.below.left, device.below.top))
+
+    # park drains: fly in metal4 down onto the fly stack, the gate in metal3 down onto the gate line
+    if parked:
+        fly_park, gate_park = parked
+        if not fly_park.above.left <= fly.left < fly.right <= fly_park.above.right:
+            raise LayoutError(f"the fly park's drain bus {fly_park.above} does not cover the fly stack {fly}")
+        stack(fly_park.above, "MET1", "MET4")
+        rect("MET4", db.DBox(fly.left, fly.top, fly.right, fly_park.above.top))
+        stack(gate_park.above, "MET1", "MET3")
+        rect("MET3", db.DBox(gate_park.above.left, gate.bottom, gate_park.above.right, gate_park.above.top))
 
     return SimpleNamespace(big=big, well=well, fly=fly, common=common, gate=gate, joint=joint)
 
@@ -661,8 +687,8 @@ def side(drawing):
     upper_bottom = switch_top - height(drawing, output) - 2 * ISOLATION
     upper = switches(drawing, output, ("pw", "vneg", "mo"), column, upper_bottom, True)
     ground_top = upper.well.extent.bottom + DNWELL_OUT - DNWELL_NWELL - NWELL_MARGIN
-    lower = switches(drawing, ground, ("nw", "vss", "ng"), column, ground_top - height(drawing, ground) - 2 * WELL,
-                     False)
+    ground_bottom = ground_top - height(drawing, ground) - height(drawing, PARKS) - 2 * WELL
+    lower = switches(drawing, ground, ("nw", "vss", "ng"), column, ground_bottom, False, PARKS)
     for group in (upper, lower):
         for target in (group.big.below, group.fly):
             rect("MET4", db.DBox(plate.capm.right - TAB_OVERLAP, target.bottom, target.right, target.top))

@@ -34,6 +34,8 @@ xmon2a bo_a gti_a vss vss {NFET} w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19
 xmga fly_a ng_a vss nw_a {PFET} w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 xmwfa nw_a vss fly_a nw_a {PFET} w=48 l=0.18 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xmwva nw_a fly_a vss nw_a {PFET} w=48 l=0.18 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmpfa fly_a vss vss nw_a {PFET} w=12 l=0.18 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xmpga ng_a vss vss nw_a {PFET} w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgra ng_a fly_a vss nw_a {PFET} w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcbga ng_a bg_a {MIM} w=8.7 l=9.1
 xmgp1a ggi_a gga_in vdd vdd {PFET} w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -49,6 +51,8 @@ KNOWN = {
     "mgr": ("pfet", 16, 0.18, 4, "ng", "vss"),
     "mor": ("nfet", 1, 0.15, 1, "mo", "vneg"),
     "mg": ("pfet", 120, 0.18, 12, "fly", "vss"),
+    "mpf": ("pfet", 12, 0.18, 6, "fly", "vss"),
+    "mpg": ("pfet", 1, 0.5, 1, "ng", "vss"),
 }
 
 
