@@ -50,7 +50,7 @@ xmpga ng_a vss vss nw_a sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xmgra ng_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
-xcbga ng_a bg_a sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcbga ng_a bg_a sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * boost driver, sized as the output-switch one
 xmgp1a ggi_a gga_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -106,7 +106,7 @@ xmpgb ng_b vss vss nw_b sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xmgrb ng_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
-xcbgb ng_b bg_b sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcbgb ng_b bg_b sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * boost driver, sized as the output-switch one
 xmgp1b ggi_b ggb_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
