@@ -85,11 +85,11 @@ CUTS = {
 
 # buses of the devices that carry the transfer current, several mA at the peak
 CARRIERS = ("mdp", "mdn", "mo", "mg")
+WIDE_BUS = 2.0
+NARROW_BUS = 0.5
 
 # parks in the ground-switch well, on fly and on the gate, with gate and source on vss
 PARKS = ("mpf", "mpg")
-WIDE_BUS = 2.0
-NARROW_BUS = 0.5
 
 # rows and rings
 LEFT = 0.9           # ring to diffusion, inside the 1 um that keeps an isolated p-well joined
@@ -577,8 +577,8 @@ def switches(drawing, shorts, nets, x, y, isolated, parks=()):
     rect("MET2", db.DBox(right, restorer.below.bottom, right + JOINT, gate.top))
     joint = stack(db.DBox(right, gate.bottom, right + JOINT, gate.top), "MET2", "MET4")
 
-    # parks: gate pads down to the common strap, lower buses joined to them
-    # one narrow strap each, since a solid join would make the strap large metal1 and widen its spacing to 0.28 um
+    # park gates and sources to the common strap
+    # one narrow strap each, because a solid join makes large metal1, which needs 0.28 um to the drain strips
     for device in parked:
         rect("MET1", db.DBox(device.gate.left, common.top, device.gate.right, device.gate.top))
         rect("MET1", db.DBox(device.gate.left, device.below.bottom, device.below.left, device.below.top))
