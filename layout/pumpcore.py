@@ -464,6 +464,26 @@ class Drawing:
         extent = self.rect("NWELL", box.enlarged(WELL_PDIFF, WELL_PDIFF))
         return Well(taps, (), inner, extent)
 
+    def stepped_nwell(self, inner, step, width=TAP):
+        """n-well around inner and a narrower box step on its top edge, flush right, with one n+ tap ring.
+
+        The well is kept off the rest of inner's top edge, because every square micron of it loads the well.
+        """
+        if not (inner.left < step.left and step.right == inner.right and step.bottom == inner.top):
+            raise LayoutError(f"the step {step} does not sit flush right on top of the well {inner}")
+        corner = step.left - width
+        strips = (db.DBox(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
+                  db.DBox(inner.left - width, inner.bottom, inner.left, inner.top),
+                  db.DBox(inner.left - width, inner.top, corner, inner.top + width),
+                  db.DBox(corner, inner.top, step.left, step.top),
+                  db.DBox(corner, step.top, step.right + width, step.top + width),
+                  db.DBox(inner.right, inner.bottom, inner.right + width, step.top))
+        taps = tuple(self.tap("n", strip) for strip in strips)
+        grow = width + WELL_PDIFF
+        lower = self.rect("NWELL", inner.enlarged(grow, grow))
+        upper = self.rect("NWELL", db.DBox(corner - WELL_PDIFF, inner.top, step.right + grow, step.top + grow))
+        return Well(taps, (), inner, lower + upper)
+
     def isolated_pwell(self, inner, width=TAP):
         """p-well around inner, on deep n-well, with a p+ tap ring for its own net and an n-well ring to be tied to vdd."""
         taps = self.ring("p", inner.enlarged(width, width), width)
@@ -540,10 +560,15 @@ def switches(drawing, shorts, nets, x, y, isolated, parks=()):
     lower_nets = ("fly", well_net, well_net, gate_net)
     (big, first, second, restorer), inner = place(drawing, list(zip(shorts, lower_nets)), x + margin, y + margin)
     parked = []
-    if parks:
+    if parks and not isolated:
         parked, park_row = place(drawing, [(short, common_net) for short in parks], first.diff.left - LEFT, inner.top)
-        inner = inner + park_row
-    well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
+        if park_row.right > inner.right:
+            raise LayoutError(f"the parks reach {park_row.right - inner.right:.3f} um past the well switches")
+        well = drawing.stepped_nwell(inner, db.DBox(park_row.left, park_row.bottom, inner.right, park_row.top))
+    elif parks:
+        raise LayoutError("parks are drawn in an n-well only")
+    else:
+        well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
 
     # well ends of the well switches
     for device in (first, second):
