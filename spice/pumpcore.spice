@@ -39,7 +39,7 @@ xmwfa nw_a vss fly_a nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.
 xmwva nw_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * fly parked within a threshold of vss while idle; 12 um holds it under 1.1 v against the 40 ua
-* of a 1 us ramp to 1.98 v at ss_cold, and adds about 5 ff to fly
+* of a 1 us ramp to 1.98 v at ss_cold, and with its wiring adds about 9 ff to fly
 xmpfa fly_a vss vss nw_a sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * gate parked within a threshold of vss while bg ramps; 0.5 um long so that it leaks little into a boosted gate
@@ -95,7 +95,7 @@ xmwfb nw_b vss fly_b nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.
 xmwvb nw_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * fly parked within a threshold of vss while idle; 12 um holds it under 1.1 v against the 40 ua
-* of a 1 us ramp to 1.98 v at ss_cold, and adds about 5 ff to fly
+* of a 1 us ramp to 1.98 v at ss_cold, and with its wiring adds about 9 ff to fly
 xmpfb fly_b vss vss nw_b sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * gate parked within a threshold of vss while bg ramps; 0.5 um long so that it leaks little into a boosted gate
