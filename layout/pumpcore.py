@@ -36,6 +36,8 @@ DEVICES = {
     # ground switch, n-well switches, restorer, boost capacitor and driver
     "mg": "pfet", "mwf": "pfet", "mwv": "pfet", "mgr": "pfet", "cbg": "mim",
     "mgp1": "pfet", "mgn1": "nfet", "mgp2": "pfet", "mgn2": "nfet",
+    # parks of fly and of the ground-switch gate
+    "mpf": "pfet", "mpg": "pfet",
 }
 
 # stated junctions may be rounded to two decimals or four significant digits
@@ -85,6 +87,9 @@ CUTS = {
 CARRIERS = ("mdp", "mdn", "mo", "mg")
 WIDE_BUS = 2.0
 NARROW_BUS = 0.5
+
+# parks in the ground-switch well, on fly and on the gate, with gate and source on vss
+PARKS = ("mpf", "mpg")
 
 # rows and rings
 LEFT = 0.9           # ring to diffusion, inside the 1 um that keeps an isolated p-well joined
@@ -459,6 +464,26 @@ class Drawing:
         extent = self.rect("NWELL", box.enlarged(WELL_PDIFF, WELL_PDIFF))
         return Well(taps, (), inner, extent)
 
+    def stepped_nwell(self, inner, step, width=TAP):
+        """n-well around inner and a narrower box step on its top edge, flush right, with one n+ tap ring.
+
+        The well is kept off the rest of inner's top edge, because every square micron of it loads the well.
+        """
+        if not (inner.left < step.left and step.right == inner.right and step.bottom == inner.top):
+            raise LayoutError(f"the step {step} does not sit flush right on top of the well {inner}")
+        corner = step.left - width
+        strips = (db.DBox(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
+                  db.DBox(inner.left - width, inner.bottom, inner.left, inner.top),
+                  db.DBox(inner.left - width, inner.top, corner, inner.top + width),
+                  db.DBox(corner, inner.top, step.left, step.top),
+                  db.DBox(corner, step.top, step.right + width, step.top + width),
+                  db.DBox(inner.right, inner.bottom, inner.right + width, step.top))
+        taps = tuple(self.tap("n", strip) for strip in strips)
+        grow = width + WELL_PDIFF
+        lower = self.rect("NWELL", inner.enlarged(grow, grow))
+        upper = self.rect("NWELL", db.DBox(corner - WELL_PDIFF, inner.top, step.right + grow, step.top + grow))
+        return Well(taps, (), inner, lower + upper)
+
     def isolated_pwell(self, inner, width=TAP):
         """p-well around inner, on deep n-well, with a p+ tap ring for its own net and an n-well ring to be tied to vdd."""
         taps = self.ring("p", inner.enlarged(width, width), width)
@@ -522,18 +547,28 @@ def place(drawing, row_of, x, y):
     return devices, db.DBox(x, y, devices[-1].diff.right + RIGHT, y + height(drawing, shorts))
 
 
-def switches(drawing, shorts, nets, x, y, isolated):
+def switches(drawing, shorts, nets, x, y, isolated, parks=()):
     """switch on fly with its well switches and restorer in one well; (x, y) is the well's lower left corner.
 
     The big switch has fly on its lower bus and the common net (vneg or vss) on its upper one, and the ring is the
-    well (pw or nw). nets names the well, the common net and the gate.
+    well (pw or nw). nets names the well, the common net and the gate. parks, a drain on fly and a drain on the gate,
+    sit in a second row above the well switches, with the common net on their lower buses.
     """
     rect, stack = drawing.rect, drawing.via_stack
-    well_net, _, gate_net = nets
+    well_net, common_net, gate_net = nets
     margin = ISOLATION if isolated else WELL
     lower_nets = ("fly", well_net, well_net, gate_net)
     (big, first, second, restorer), inner = place(drawing, list(zip(shorts, lower_nets)), x + margin, y + margin)
-    well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
+    parked = []
+    if parks and not isolated:
+        parked, park_row = place(drawing, [(short, common_net) for short in parks], first.diff.left - LEFT, inner.top)
+        if park_row.right > inner.right:
+            raise LayoutError(f"the parks reach {park_row.right - inner.right:.3f} um past the well switches")
+        well = drawing.stepped_nwell(inner, db.DBox(park_row.left, park_row.bottom, inner.right, park_row.top))
+    elif parks:
+        raise LayoutError("parks are drawn in an n-well only")
+    else:
+        well = drawing.isolated_pwell(inner) if isolated else drawing.nwell(inner)
 
     # well ends of the well switches
     for device in (first, second):
@@ -566,6 +601,22 @@ def switches(drawing, shorts, nets, x, y, isolated):
     rect("MET2", db.DBox(restorer.below.left, restorer.below.bottom, right + JOINT, restorer.below.top))
     rect("MET2", db.DBox(right, restorer.below.bottom, right + JOINT, gate.top))
     joint = stack(db.DBox(right, gate.bottom, right + JOINT, gate.top), "MET2", "MET4")
+
+    # park gates and sources to the common strap
+    # one narrow strap each, because a solid join makes large metal1, which needs 0.28 um to the drain strips
+    for device in parked:
+        rect("MET1", db.DBox(device.gate.left, common.top, device.gate.right, device.gate.top))
+        rect("MET1", db.DBox(device.gate.left, device.below.bottom, device.below.left, device.below.top))
+
+    # park drains: fly in metal4 down onto the fly stack, the gate in metal3 down onto the gate line
+    if parked:
+        fly_park, gate_park = parked
+        if not fly_park.above.left <= fly.left < fly.right <= fly_park.above.right:
+            raise LayoutError(f"the fly park's drain bus {fly_park.above} does not cover the fly stack {fly}")
+        stack(fly_park.above, "MET1", "MET4")
+        rect("MET4", db.DBox(fly.left, fly.top, fly.right, fly_park.above.top))
+        stack(gate_park.above, "MET1", "MET3")
+        rect("MET3", db.DBox(gate_park.above.left, gate.bottom, gate_park.above.right, gate_park.above.top))
 
     return SimpleNamespace(big=big, well=well, fly=fly, common=common, gate=gate, joint=joint)
 
@@ -661,8 +712,8 @@ def side(drawing):
     upper_bottom = switch_top - height(drawing, output) - 2 * ISOLATION
     upper = switches(drawing, output, ("pw", "vneg", "mo"), column, upper_bottom, True)
     ground_top = upper.well.extent.bottom + DNWELL_OUT - DNWELL_NWELL - NWELL_MARGIN
-    lower = switches(drawing, ground, ("nw", "vss", "ng"), column, ground_top - height(drawing, ground) - 2 * WELL,
-                     False)
+    ground_bottom = ground_top - height(drawing, ground) - height(drawing, PARKS) - 2 * WELL
+    lower = switches(drawing, ground, ("nw", "vss", "ng"), column, ground_bottom, False, PARKS)
     for group in (upper, lower):
         for target in (group.big.below, group.fly):
             rect("MET4", db.DBox(plate.capm.right - TAB_OVERLAP, target.bottom, target.right, target.top))
