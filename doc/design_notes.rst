@@ -176,6 +176,39 @@ Efficiency stretch at tt
    The stretch row asks for 50% at tt and 200 uA, which needs the supply current to fall from 231.9 uA to 222 uA (pump bench of the CI run of commit 55b8069, extracted core, 48.15%). The schematic core gives 49.50% in the same bench, so the layout costs 1.35 points. A core bench at tt with the supply charge integrated per device over one period (schematic, on a copy of the project at commit 978e99a) splits the charge beyond the packet, per window, into 0.68 pC through the drv pull-up for the bottom plate, fly and drv parasitics, 0.64 pC in the two boost drivers and their boost capacitors, and 0.47 pC in the three phase drivers. That is about 23 uA at the 12.8 million windows a second of 200 uA. Output and ground switches cut to 60 um and 80 um gave 49.62% on the schematic, because the boost capacitors were unchanged and the switches were not the main load. Adding boost capacitors cut to 6.2 um and 7.1 um and a 20 um drv pull-down gave 49.80% (pump bench at tt and 200 uA, schematic, same copy). With the 1.35 points of the layout that is about 48.5%, so the row was not reached, and the sizes were not changed. 50% would need about half of the boost and driver charge saved, for example by a lower boost swing or by recycling charge between the two sides.
 
 
+Supply budget for 50% at tt
+   The budget bench (benches/budget.sp, ``signoff sim crossings/crossings.toml budget --corner tt`` at commit fb6f669, run build/w/budget0, core extracted, other blocks schematic) puts every block of the top cell on a supply of its own and reads each current between the first and last rising edges of req at 200 uA. With the output at -1.0045 V, 50% needs the vdd current at or below 223.2 uA. The plan below takes the divider to about 1 uA, which also lowers the core's current by the 4.3 uA that it no longer carries, and the comparator to about half its current. The measured figures after the change are in the entry that follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - block
+        - before (uA)
+        - planned (uA)
+      * - divider, drawn from vref into vneg and carried by the pump
+        - 5.34
+        - 1.07
+      * - pump core, packets and overhead
+        - 219.04
+        - 214.5
+      * - phase drivers
+        - 5.87
+        - 5.87
+      * - comparator and bias
+        - 4.94
+        - 2.5
+      * - clock generator
+        - 2.75
+        - 2.75
+      * - all vdd current
+        - 232.60
+        - 225.6
+      * - efficiency at tt, 200 uA
+        - 47.99%
+        - about 49.5%
+
+   The plan leaves about 2.4 uA to find, about 0.2 pC in each of the 12.8 million windows a second. The earlier size cuts of the switches, boost capacitors and drv pull-down gave 0.3 points on the schematic, and the stretch row is reached only if that much also holds on the extracted core.
+
 Layout
 ------
 
