@@ -16,10 +16,10 @@ Output-switch p-well lagging a falling fly edge
    In regulation at ff_hot and 200 uA, the pump bench showed fly 0.39 V below the output-switch p-well at the start of every window, because the 4 um well switches could not follow the 0.2 ns edge. At 125 C the kit's diode model passes more than 1 uA through the output-switch source junction at that bias. The p-well and n-well switches are now 16 um, which gives 0.29 V (run build/work/circuit/final2).
 
 Empty ground-switch boost capacitor at a cold start
-   In the startup bench the ground-switch gate starts at vss with its boost capacitor empty, so the first gga edge lifts the gate about 0.65 vdd above vss. The 1 um restorer could not return it before drv fell, and the gate stood 2.08 V above fly at tt and 2.34 V with ss transistors at 1.98 V and -40 C. With an 8 um restorer the start-up peak is 1.89 V at tt, 1.96 V at ss_cold and 2.08 V with ss transistors at 1.98 V and -40 C (runs build/work/circuit/final and build/work/circuit/cross_startup). The first lift still forward-biased the restorer drain into the switch's n-well, by 0.68 V at tt, 0.64 V at ss_cold and 0.69 V at ff_hot (core extracted, other blocks schematic, runs build/work/base_tt, base_ss_cold and base_ff_hot). The clock generator now holds gg high while enable is low, so the first gg edge after enable is a fall, which charges the boost capacitor and takes the gate below vss long before the first window. The restorer drain now rises no more than 0.13 V to 0.18 V above its n-well (runs build/work/v4, same configuration).
+   In the startup bench the ground-switch gate starts at vss with its boost capacitor empty, so the first gga edge lifts the gate about 0.65 vdd above vss. The 1 um restorer could not return it before drv fell, and the gate stood 2.08 V above fly at tt and 2.34 V with ss transistors at 1.98 V and -40 C. With an 8 um restorer the start-up peak is 1.89 V at tt, 1.96 V at ss_cold and 2.08 V with ss transistors at 1.98 V and -40 C (runs build/work/circuit/final and build/work/circuit/cross_startup). The first lift still forward-biased the restorer drain into the switch's n-well, by 0.68 V at tt, 0.64 V at ss_cold and 0.69 V at ff_hot (core extracted, other blocks schematic, runs build/work/base_tt, base_ss_cold and base_ff_hot). The clock generator now holds gg high while enable is low, so the first gg edge after enable is a fall, which charges the boost capacitor and takes the gate below vss long before the first window. The restorer drain now rises no more than 0.13 V to 0.18 V above its n-well (runs build/work/v4, same configuration). A power-up with enable low still left the capacitor almost empty, and gg is now held high until the first window after enable has ended (see Boost and flying capacitors left empty by a power-up).
 
 Output above vss before the first window
-   The clamp lets go of vneg at enable, but the comparator holds off the first request for its start-up hold of about 0.4 us. In the startup bench the load lifts vneg to +0.13 V to +0.26 V in that time, so the first windows lift fly to vdd plus vneg and couple the ground-switch boost node up to 2.09 V at ff_hot. A clamp whose ck bottom plate fell slowly was tried and dropped, because its weakly held bottom plate was pulled below vss by the output and put 2.06 V across the buffer. The clock generator now drives dis from a release node that the first request sets and enable low clears, so the clamp holds vneg until the pump starts. The highest output after enable fell from 0.214 V, 0.203 V and 0.228 V at tt, ss_cold and ff_hot (runs build/work/base_tt, base_ss_cold and base_ff_hot) to 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot (row ``startup_peak``, runs build/work/v4, core extracted, other blocks schematic). A resistor from en_buf also sets the release node 1.2 us to 2.5 us after enable without a request (clock generator alone at ff_hot and ss_cold, run build/work/release), well after the comparator's first request at about 0.4 us, so that a bench which starts with enable high finds one operating point only.
+   The clamp lets go of vneg at enable, but the comparator holds off the first request for its start-up hold of about 0.4 us. In the startup bench the load lifts vneg to +0.13 V to +0.26 V in that time, so the first windows lift fly to vdd plus vneg and couple the ground-switch boost node up to 2.09 V at ff_hot. A clamp whose ck bottom plate fell slowly was tried and dropped, because its weakly held bottom plate was pulled below vss by the output and put 2.06 V across the buffer. The clock generator now drives dis from a release node that the first request sets and enable low clears, so the clamp holds vneg until the pump starts. The highest output after enable fell from 0.214 V, 0.203 V and 0.228 V at tt, ss_cold and ff_hot (runs build/work/base_tt, base_ss_cold and base_ff_hot) to 9.5 mV at tt, 15.4 mV at ss_cold and 20.1 mV at ff_hot (row ``startup_peak``, runs build/work/v4, core extracted, other blocks schematic). A resistor from en_buf also sets the release node 1.2 us to 2.5 us after enable without a request (clock generator alone at ff_hot and ss_cold, run build/work/release), well after the comparator's first request at about 0.4 us, so that a bench which starts with enable high finds one operating point only. A request does not start the pump when the clock is held low, so the release node is now set by the first window and the resistor from en_buf is gone (see Clamp released without a window).
 
 Window open at the operating point
    At ss and ff the operating point of the startup bench leaves a side b window open with enable low, and it closes at the first clock edge, 10 ns into the run, with the flying capacitor empty. The output-switch restorer is forward-biased by 0.79 V at ss_cold, 0.80 V at ff_hot and 0.93 V with ss transistors at 1.98 V and -40 C, and the ground-switch boost node reaches 2.09 V at ff_hot. The output of each request latch is now a nor gate with the inverted enable, so the latch is cleared while enable is low and the operating point has one state only. Before enable the largest forward bias is now 8 mV, in the clamp (runs build/work/v4, core extracted, other blocks schematic).
@@ -46,6 +46,18 @@ Fourth attempt at the start-up forward bias
 Start-up stress at ff_hot
    The row ``startup_stress`` reads 2.086 V at ff_hot (runs build/work/v4), across the ground-switch boost driver's nmos of side b, when the first rises of fly to about 1.5 V lift bg above vdd. It did not fall to the 2.04 V of the Miller overshoot in regulation.
 
+Boost and flying capacitors left empty by a power-up
+   The startup bench now ramps vdd and vref from zero over 10 us with enable low, takes the clock from a gate on the ramping supply and raises enable 0.32 us after the ramp. With gg held high and nothing else on fly or the ground-switch gate, fly followed drv up to about 1.78 V and ng followed bg up to about 1.67 V, so the ground-switch boost capacitor ended almost empty. The first windows then forward-biased the gate restorer's drain into its n-well by 0.544 V at tt (power-up bench on the circuit of commit 86e0ea8, core extracted, other blocks schematic). Each side now has two pmos parks with gate and source on vss in the ground switch's n-well, a 12 um one on fly and a 1 um one, 0.5 um long, on ng. They conduct only while their drain is a threshold above vss, so they are off in operation, and they hold fly and ng below about 1 V through a ramp. The clock generator keeps gg high until the first window after enable has ended, so the first fall of drv takes fly well below vss, the restorer returns ng to vss with bg high, and the boost capacitor is charged before the ground switch is ever turned on. The restorer no longer appears among the forward-biased junctions. The largest forward bias after enable is 0.412 V at tt, 0.443 V at ss_cold and 0.424 V at ff_hot, the n-well and p-well events of the first windows above (run build/w/m1 at commit b60f1ab, core extracted, other blocks schematic).
+
+Fly park too weak for a fast ramp
+   A 4 um fly park let fly reach 1.18 V at ss_cold and 1.01 V at tt in a 1 us ramp to 1.98 V (core alone in a ramp deck, schematic), because the park works near its threshold at -40 C. At 12 um fly peaks at 1.08 V on the extracted core. A 2 um gate park moved ng by under 2 mV against 1 um, so it stays at 1 um.
+
+Gate park load on ng
+   The gate park and its wiring add about 2.5 fF to ng, which took 9 mV off the boosted gate at ss_cold, and fly then sat 5.70 mV above vss at the end of the charge state against the 5 mV of core_fly_rest. The ground-switch boost capacitor is now 8.8 um square, which gives 3.88 mV (core bench, extracted core).
+
+Forward bias when the drivers switch during a fast ramp
+   In the core alone with its phase inputs parked and vdd ramped to 1.98 V in 1 us at ss_cold, the boost driver's output bg jumps from about 0.16 V to about 0.9 V in about 30 ns when the supply reaches 0.9 V. ng follows through the boost capacitor while the n-well lags fly and no park conducts yet at that supply, and the restorer's drain stands 0.364 V above the n-well (0.349 V before the parks). It happens at -40 C only, where the junction passes far less than 1 uA at that bias, and it is not mended.
+
 Output clamp undone by its own pull-down
    The first clamp held its gate at vneg through an nmos whose gate sat at vss. When enable fell in regulation in the disable bench, the capacitor from the disable edge lifted the clamp gate, but that pull-down still had 1 V of drive and returned the gate to vneg within 40 ns, so vneg drifted up under the load to +0.36 V. The pull-down gate now has a small capacitor from the disable edge of its own, which takes it about 0.33 vdd below vss while vneg is still low, and a weak pmos restores it only while vneg is below vss.
 
@@ -70,6 +82,12 @@ Pull-down gate lifted at enable
 Clamp p-well lagging vneg at start-up
    The clamp's well switches conduct only once vneg is a threshold below vss. While the pump first takes vneg down, the p-well floated near vss and stood 0.395 V above vneg at ss_cold (run build/work/base_ss_cold), forward-biasing the clamp's drain. A 12 um MiM from the p-well to vneg, about six times the p-well's junctions to vss, now carries it along, and 1 MOhm of poly to vneg sets it at the operating point, which had left it 0.2 V above vneg at ss_cold. The p-well now rises no more than 0.07 V above vneg (runs build/work/v4).
 
+Clamp released without a window
+   The release node was set by the first request, so with the clock held low after enable the clamp let go although no window could open. In the clock bench (enable with the clock held low for 2 us, then the clock stopped high for 2 us in regulation and restarted) the load lifted vneg to +0.797 V at tt, the clamp's pull-down drain was forward-biased by 0.538 V and a device saw 2.125 V (circuit of commit 86e0ea8, core extracted, other blocks schematic). The release node is now set by the first transfer window, and a clock-activity detector in the clock generator drops its internal enable about 0.45 us to 0.9 us after the last clock edge, which parks the pump and re-engages the clamp as en falling does. The highest output in the clock bench is now 6.6 mV at tt, 6.4 mV at ss_cold and 7.9 mV at ff_hot (run build/w/m1 at commit b60f1ab).
+
+Output during the supply ramp
+   The clamp's gate is held at vref through a pmos cascode, so it can hold vneg only once vref is a threshold above the cascode's and the clamp's thresholds. Under the power-up bench's load, which rises with vdd to 200 uA at 1.62 V, vneg rises during the ramp to +0.330 V at tt, +0.558 V at ss_cold and +0.298 V at ff_hot, and the clamp p-well, tied to vneg through poly, forward-biases the clamp's source junction by 0.327 V at tt and 0.455 V at ss_cold (run build/w/m1 at commit b60f1ab). No device of the kit's list conducts below those thresholds, so this is stated in the datasheet as the behaviour below the supported supply and not mended.
+
 Clock generator
 ---------------
 
@@ -93,6 +111,18 @@ Latch state at the operating point
 
 Gate phases held high while disabled
    With gg held high while enable is low, the window that the clock generator bench cuts by dropping enable at 1425 ns leaves gg high, and the timing loop stopped on a gg fall that never came (run build/work/v1). The bench now times the windows that open before 1400 ns and counts edges only until enable falls, and its parked state after enable falls is pa, pb, ta and tb low with ga and gb high.
+
+Running latch lost to its keeper
+   The first gg enable was a three-pmos set stack against a keeper with 1 um gates, and it never flipped. gg stayed high and the fight drew 18.5 uA of idle current at tt. A 4 um keeper let it flip only about 2 ns late, racing the other side's window. running is now a static gate, running = release and (running or both phases low), and it rises about 0.3 ns after pha falls.
+
+Clock-activity node sagging with the clock running
+   With only the overlap of the two pmos after each rising edge, one inverter delay, the activity node sagged to 0.63 V at tt with the clock running. A small MiM bucket between the two pmos now fills while clk is high and empties into the activity node after each rising edge.
+
+Clock stopped low against clock stopped high
+   With one sink on the activity node, a clock stopped low left the full bucket joined to the node and timed out after 1.21 us at ss_cold, against 0.94 us stopped high. A second drain on the bucket, in proportion to its capacitance, gives 0.846 us and 0.858 us.
+
+Detector sink and efficiency
+   A sink of a quarter of the comparator's bias diode timed out between 0.306 us at ff_hot and 0.957 us at ss_cold and took the pump to 48.009% at tt and 200 uA. The sink is now an eighth (w=1, l=4), which gives 0.448 us to 0.890 us and 48.045%, and the detector adds about 0.11 uA to the clock generator's idle current.
 
 Comparator
 ----------
@@ -157,6 +187,18 @@ Checkout path with capital letters
 Pump window at the slowest crossing
    At the crossing with slow transistors, low passives, 1.62 V and -40 C the 200 uA pump run held 8 loop cycles in its 2.5 us window against the 10 that its measurement asks for, so it gave no figures (``make crossings`` at commit b47005a). The window is now set from a cycle count and the longest cycle seen there, 13 cycles of 0.31 us at 200 uA. A run in which req never falls, as at 250 uA where the pump runs without a pause, is read over the whole window and prints zero cycles.
 
+Checkout path with a space
+   A clone under a folder named with a space gave every pump row as not measured, because the shell split ``$ROOT`` on the benches' shell lines. The path is now quoted on every shell line, and ``make mixed-case`` runs the core bench from a copy under build/Mixed Case/Disrev.
+
+Load vector of the power-up bench
+   The first power-up bench gave no figures, because the measurement listed the load source's current among the vectors to save and the load that rises with the supply is a behavioural source with no such vector. Benches that take no loop figures now ask only for voltages.
+
+continue inside a foreach loop
+   Inside a while loop within foreach, ngspice's ``continue`` moves on to the next foreach item, so the clock generator bench skipped every window and printed zero timing. The loop now uses if blocks.
+
+Decks run outside signoff
+   A run folder's deck run with plain ngspice, without signoff's startup file (``ngbehavior=hsa``), stopped at ff_hot with "u0 ... is not positive" and moved tt and ss_cold figures by about 0.01 V. Scratch runs point ``SPICE_USERINIT_DIR`` at the run's spice folder.
+
 Model
 -----
 
@@ -219,6 +261,12 @@ Drain and source strips swapped against the schematic
 
 Substrate far from the flying plates
    Each bottom plate swings from vss to vdd with about 0.15 pF to the substrate, and the nearest substrate tap stood about 100 um away. A vss tap ring now surrounds each plate, 0.5 um outside its metal3. The fringe from the plate's edge to the ring's metal1 adds about 14 fF to drv (160.3 fF to vss against 146.7 fF), and the overhead at tt rose from 11.60% to 11.76% with the charge per window unchanged (runs build/work/variants/run_noring and build/work/core_after).
+
+Metal1 block at the park straps
+   Joining each park's vss bus to the vss strap with solid metal1 made a block over 3 um wide, and the KLayout deck (m1.3ab) and Magic (met1.3a, met1.3b) then asked 0.28 um to the drain strips. Each park is joined by one narrow strap down its gate pad.
+
+N-well load of the park row
+   Widening the whole ground-switch n-well over the park row added 10.6 fF from nw to vss, and fly rose 0.022 V further above the n-well at the end of a window at tt. The well now steps up only over the parks, 53.1 fF against 46.0 fF without them, and the largest forward bias in regulation is 0.248 V at tt and 200 uA against 0.231 V before (pump bench, extracted core, other blocks schematic).
 
 Flying capacitance counted twice by the extraction
    Magic adds 845 fF between fly and drv of each side, its metal4-over-metal3 value across the whole plate, although the capm plate tied to metal4 lies between the two metals and the MiM model already counts that area. With it the charge per window at ss_cold reads 13.74 pC, and without it 13.24 pC (runs build/core-without-overlap/extracted and build/core-without-overlap/stripped). The benches keep the netlist as Magic writes it, and ``make core-without-overlap`` gives the core's figures without the two capacitors. The full set of figures is in the section Plate overlap counted twice of Drawn pump core.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3, a review of the first circuit, from its netlists, raw files and extra runs of its benches, added E1 to E7, and a review of the drawn core, the start-up, the model and the datasheet, from the CI run of commit 28a258d on a clean clone and runs of copies of it, added F1 to F11. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that they worked through or simulated on review models of their own, with its severity, the change made to the plan and the run of this project that covers it. A second reading of the plan added the cases S1 to S3, a review of the first circuit, from its netlists, raw files and extra runs of its benches, added E1 to E7, and a review of the drawn core, the start-up, the model and the datasheet, from the CI run of commit 28a258d on a clean clone and runs of copies of it, added F1 to F11, and a review of the start-up from a real power-up and with the clock late or stopped, from runs of copies of commit 86e0ea8, added G1 to G5. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - major
      - Each bench runs its script on a shell line, whose case ngspice keeps, into a file of the run folder, and reads the list back with cat. ``make mixed-case``, part of ``make test``, runs the core bench from a copy under build/MixedCase/Disrev.
      - ``make mixed-case`` in CI.
+   * - G1
+     - The clamp let go at the first request whatever the clock did. With the clock held low for 2 us after enable, or stopped while enabled, no window could open, the load lifted vneg to +0.54 V to +0.80 V at tt and the clamp's pull-down drain was forward-biased by 0.54 V. A timer from en_buf also released the clamp 1.2 us to 2.5 us after enable without any window.
+     - major
+     - The release node is set by the first transfer window, and the timer is gone. A clock-activity detector, a node topped up after each rising clock edge and drained by an eighth of the comparator's bias current, drops the clock generator's internal enable 0.45 us to 0.89 us after the last edge. That clears the request latches and the release node, so the pump parks and the clamp re-engages as when en falls, and the first window after the clock returns releases it again.
+     - New clock bench at every corner: rows clock_peak (at most 0.1 V), clock_restart, clock_forward and clock_stress. ``clkgen`` holds the clock high for 1.5 us in a window, prints clock_stop_us (row clk_stop, 0.3 us to 1.2 us) and checks in clk_parked that dis and gg stay high from enable until the first window and that every phase parks while the clock is stopped.
+   * - G2
+     - A power-up with en low left the ground-switch boost capacitor and the flying capacitor almost empty: ng stood at +1.668 V against bg at 1.8 V and fly at +1.777 V against drv at 1.8 V when en rose, and the first windows forward-biased the ground-switch restorer's drain by 0.54 V on both sides.
+     - major
+     - Each side has a fly park and a gate park, pmos with gate and source on vss in the ground switch's n-well, which hold fly and ng near a threshold above vss while the pump is idle and are off in operation. gg stays high until the first window after enable has ended, so the first fall of drv takes fly below vss, the restorer returns ng to vss with bg high, and the boost capacitor is charged before the ground switch first turns on. The restorer's event is gone. What remains of startup_forward after enable is the pair of first-window events of F4 (0.41 V to 0.44 V), and during the ramp, before enable, the clamp p-well, tied to vneg, rises with vneg (0.455 V at ss_cold).
+     - The startup bench is now the power-up: vdd and vref ramp from zero over 10 us with en low, the clock comes from a gate on the ramping supply, the load rises with the supply to 200 uA at 1.62 V and en rises 0.32 us after the ramp. Rows startup, startup_budget (at most 1.5 us), startup_peak, startup_stress and startup_forward at every corner. ``make ramps`` runs it with 1 us and 100 us ramps at tt.
+   * - G3
+     - With en tied to vdd through 10 kOhm and the same ramp, the first request came at vdd = 0.82 V, the clamp let go at 0.85 V where the pump cannot carry the load, and vneg rose to +0.418 V.
+     - major where en may be tied high
+     - Not supported. The port table and the datasheet state that en must stay low until vdd is at least 1.62 V and vref has settled, and the datasheet gives the tied-high figures as the behaviour outside that condition.
+     - ``make tied-high``, the power-up bench with en tied high at the three corners, outside CI.
+   * - G4
+     - A clone under a folder named with a space gave every pump row as not measured, because the shell split ``$ROOT`` on the benches' shell lines.
+     - minor
+     - Every shell line quotes the script's path.
+     - ``make mixed-case`` in CI copies the tree to build/Mixed Case/Disrev and runs the core bench there.
+   * - G5
+     - ``make`` ran 21 pump simulations, 20 of them mismatch samples, in about five minutes.
+     - minor
+     - ``make`` runs the pump bench at tt without mismatch samples, three runs (20 uA, 200 uA and the 250 uA of the load margin) in about a minute, and ``make pump-mismatch`` adds the samples.
+     - Makefile, README.
