@@ -31,8 +31,10 @@ Coordinates are given in um, with x = 0 on the centre line and y = 0 at the lowe
 Each 100 um square flying capacitor is placed on the outside of its side, with its capm from x = -138.29 to -38.29 on side a. The devices of that side fill the 38.3 um between the plate and the centre line in two columns. The first column starts 1.5 um from the capm's edge and contains, from the top:
 
 - the output switch with its p-well switches and restorer in their isolated p-well (y = 78.0 to 97.5),
-- the ground switch with its n-well switches and restorer in their own n-well (y = 56.8 to 73.4),
+- the ground switch with its n-well switches, restorer and the two parks in their own n-well (y = 52.4 to 73.4),
 - the final stage that drives drv (y = 2.0 to 18.6).
+
+The two parks sit in a second row above the ground switch's n-well switches, inside the same n-well, which steps up only over them so that it adds as little capacitance to vss as it can: the fly park at x = -28.37 to -25.26 and the gate park at x = -24.26 to -23.18, y = 69.43 to 71.43 on side a. Each park's gate pad and vss bus reach the vss strap through one narrow metal1 strap, the fly park's drain joins the fly stack in metal4 and the gate park's drain joins the gate line in metal3. The ground-switch well was moved down 4.4 um into free space, so the core's outline did not change.
 
 The second column holds each switch's boost capacitor level with that switch's gate, and beside the capacitor the two inverters of its boost driver, pfets above nfets. The vss and vdd rails run the full height on the centre line, where the rails of the two sides join. The columns follow the sizes of the schematic, so wider devices widen their rows and move the second column and the centre rails away from the plate.
 
@@ -132,12 +134,12 @@ The internal nets fly, drv, mo and ng of each side carry a text label with no pi
    * - ng_a, ng_b
      - metal3
      - ground-switch gate line
-     - -28.25 and 28.25, 70.63
+     - -28.25 and 28.25, 66.23
 
 Extracted figures
 -----------------
 
-The figures below are from the extracted layout of commit 41077f1. The area, the wiring capacitance, the DRC result and the LVS match are those of the run of ``signoff/pumpcore.toml`` in build/work/pc, which gave SIGNOFF PASS: DRC found no violation in the KLayout deck or in Magic's full rules, and LVS matched every device and the 10 ports. The capacitances of single nets were read from the netlist of the same run.
+The figures below are from the extracted layout of commit 1251dee. The area, the wiring capacitance, the DRC result and the LVS match are those of the run of ``signoff/pumpcore.toml`` in build/w/pc, which gave SIGNOFF PASS: DRC found no violation in the KLayout deck or in Magic's full rules, and LVS matched every device and the 10 ports. The capacitances of single nets were read from the netlist of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +149,7 @@ The figures below are from the extracted layout of commit 41077f1. The area, the
    * - pumpcore.area_um2
      - 28,548 um2
    * - pumpcore.wiring_fF
-     - 2,768 fF
+     - 2,795 fF
 
 The capacitance of each net of side a is given below, without the capacitor between fly and drv described in the next section. Side b gives the same figures within 0.01 fF.
 
@@ -159,9 +161,9 @@ The capacitance of each net of side a is given below, without the capacitor betw
      - To other nets (fF)
      - Largest to other nets (fF)
    * - fly_a
-     - 39.5
-     - 42.7
-     - vneg_a 20.8, pw_a 8.5, nw_a 7.5
+     - 43.0
+     - 43.8
+     - vneg_a 20.8, pw_a 8.6, nw_a 8.2
    * - drv_a
      - 160.3
      - 10.8
@@ -169,11 +171,15 @@ The capacitance of each net of side a is given below, without the capacitor betw
    * - pw_a
      - 0.7
      - 51.8
-     - vdd 32.3, vneg_a 8.6, fly_a 8.5
+     - vdd 32.3, vneg_a 8.6, fly_a 8.6
    * - nw_a
-     - 46.0
-     - 10.7
-     - fly_a 7.5, ng_a 2.9
+     - 53.1
+     - 11.8
+     - fly_a 8.2, ng_a 3.3
+   * - ng_a
+     - 9.6
+     - 14.1
+     - bg_a 7.1, fly_a 3.4, nw_a 3.3
 
 Plate overlap counted twice
 ---------------------------

@@ -58,12 +58,12 @@ The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at
 
 | cell | file | contents |
 |---|---|---|
-| clkgen | spice/clkgen.spice | req latches per half-period, cleared while en is low, RC delay cells with long-channel sense inverters, nested gate-control and ground-switch phases (ground-switch phases held high while en is low), clamp release at the first request |
+| clkgen | spice/clkgen.spice | req latches per half-period, RC delay cells with long-channel sense inverters, nested gate-control and ground-switch phases, a clock-activity detector that parks the pump like en low when the clock stops, clamp release at the first transfer window, ground-switch phases held high until that window has ended |
 | driver | spice/driver.spice | two-stage tapered buffer, six instances |
-| pumpcore | spice/pumpcore.spice, layout/pumpcore.py | final drv stages, flying capacitors, output and ground switches with their well switches, boost capacitors, boost drivers and gate restorers; drawn |
+| pumpcore | spice/pumpcore.spice, layout/pumpcore.py | final drv stages, flying capacitors, output and ground switches with their well switches, boost capacitors, boost drivers and gate restorers, parks that hold each flying node and ground-switch gate near vss while idle; drawn |
 | clamp | spice/clamp.spice | output clamp in its own p-well, its gate moved by capacitors from the release edges, keeper to vref |
 | divider | spice/divider.spice | 22 equal res_high_po units with MiM compensation across both legs |
-| comparator | spice/comparator.spice | PMOS input pair at vss in weak inversion, bias from vref, hysteresis by a steered current, CMOS output |
+| comparator | spice/comparator.spice | PMOS input pair at vss in weak inversion, bias from vref (also the clock-activity detector's), hysteresis by a steered current, CMOS output |
 | outcap | spice/outcap.spice | 20 units of 20 pF MiM, met3 plate on vss |
 
 The top cell `negpump` in spice/negpump.spice wires the blocks. The output clamp is a cell of its own, beside the core, so that the drawn core holds exactly the pump devices. The clamp's keeper takes its disabled gate level from vref.
