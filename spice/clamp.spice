@@ -17,6 +17,11 @@ xmcl vneg cg vss pwc sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=4
 xmcbv pwc vss vneg pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcbs pwc vneg vss pwc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* diode-connected copy that holds vneg within about a threshold of vss while the supply is still too low for
+* the keeper to turn the clamp on, where a load alone lifts vneg without limit during a slow ramp
+* in regulation its gate sits at its source, vneg, so it is off; 0.5 um long to keep that leakage low at ff_hot
+xmramp vneg vneg vss pwc sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
 * clamp gate held at vneg while enabled
 * 2 um long so that it cannot undo the disable boost before vneg is back
 xmpd cg gf vneg pwc sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
