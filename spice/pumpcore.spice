@@ -3,10 +3,12 @@
 .subckt pumpcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg_a vneg_b vdd vss
 
 * side a: final stage to the flying capacitor bottom plate
-* nmos carries the transfer current at about 30 ohm, pmos recharges at about 100 ohm
-* the pmos is 40 um and not 80 um because its faster rising edge lifted the ground-switch boost node above vdd
-xmdpa drv_a pha_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmdna drv_a pha_in vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* nmos carries the transfer current at about 45 ohm, pmos recharges at about 130 ohm
+* both are as small as the packet at ss_cold and the fly reset allow, because their gates are charged by the
+* phase driver in every window; a 16 um nmos left fly 6 mV above vss at the end of the charge state at ss_cold
+* the pmos is 30 um and not 80 um because a faster rising edge lifted the ground-switch boost node above vdd
+xmdpa drv_a pha_in vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmdna drv_a pha_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * flying capacitor, 20 pF, bottom plate on drv
 xcflya fly_a drv_a sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -59,10 +61,12 @@ xmgp2a bg_a ggi_a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=4 ad=3.48 as=5.
 xmgn2a bg_a ggi_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * side b: final stage to the flying capacitor bottom plate
-* nmos carries the transfer current at about 30 ohm, pmos recharges at about 100 ohm
-* the pmos is 40 um and not 80 um because its faster rising edge lifted the ground-switch boost node above vdd
-xmdpb drv_b phb_in vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmdnb drv_b phb_in vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* nmos carries the transfer current at about 45 ohm, pmos recharges at about 130 ohm
+* both are as small as the packet at ss_cold and the fly reset allow, because their gates are charged by the
+* phase driver in every window; a 16 um nmos left fly 6 mV above vss at the end of the charge state at ss_cold
+* the pmos is 30 um and not 80 um because a faster rising edge lifted the ground-switch boost node above vdd
+xmdpb drv_b phb_in vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmdnb drv_b phb_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * flying capacitor, 20 pF, bottom plate on drv
 xcflyb fly_b drv_b sky130_fd_pr__cap_mim_m3_1 w=100 l=100
