@@ -33,18 +33,18 @@ xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * couples about 20 mV into fb
 xinput_fb mirror fb tail vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xinput_ref first vss tail vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* about 300 fF from vneg, so that a step of vneg moves the tail about as far as fb and the current
+* about 150 fF from vneg, so that a step of vneg moves the tail about as far as fb and the current
 * of input_ref changes at once, without waiting for the mirror node. the tail's rise at enable goes
 * into vneg, not into fb. bottom plate on vneg
-xtail_cap tail vneg sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xtail_cap tail vneg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * mirror load, 16 um2 each, long enough that their offset counts at 0.7 of their vt at fb
 xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
-* one unit 4 um long gives 65 nA, 3.8% of the tail and about 10 mV of hysteresis at fb
-xhyst_source steer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one unit 4.5 um long gives 57 nA, 3.4% of the tail and about 8 mV of hysteresis at fb
+xhyst_source steer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches only
 xsteer_mirror mirror req steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer_first first reqb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
