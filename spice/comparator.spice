@@ -43,7 +43,7 @@ xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0
 xload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
-* one unit 4.5 um long gives 57 nA, 3.4% of the tail and about 8 mV of hysteresis at fb
+* one unit 4.5 um long gives 57 nA, 3.4% of the tail and about 10 mV of hysteresis at fb
 xhyst_source steer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches only
 xsteer_mirror mirror req steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -78,8 +78,8 @@ xsecond_off second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as
 xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of the bias diode, so the hold time follows the bias current over corners
 xhold_down hold nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 190 fF, 1.4 times the smallest value that gave a clean start in every mismatch sample, the
-* worst of which was at ss_cold
+* about 190 fF, 1.6 times the smallest value that gave a clean start in every mismatch sample at
+* ss_cold, where the tail and the mirror node charge slowest
 xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 * minimum size, off while running
 xfirst_off first hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
