@@ -38,7 +38,7 @@ xcore pha_in phb_in gta_in gtb_in gga_in ggb_in vneg vneg vdd_core 0 pumpcore
 xclamp dis vneg vref vdd_clamp 0 clamp
 xoutcap vneg 0 outcap
 xdivider vref fb vneg 0 divider
-xcomparator fb vneg vref en req nbias vdd_comparator 0 comparator
+xcomparator fb vref en req nbias vdd_comparator 0 comparator
 
 * regulated state, as in the pump bench
 .ic v(vneg)=-1.0 v(xcore.fly_a)=0 v(xcore.fly_b)=0

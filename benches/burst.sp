@@ -24,7 +24,7 @@ rreq req_s req 10k
 creq req 0 10f
 
 * comparator for nbias, its output left open
-xbias 0 0 vref en bias_req nbias vdd 0 comparator
+xbias 0 vref en bias_req nbias vdd 0 comparator
 
 xclkgen clk en req nbias pha phb gta gtb gga ggb dis vdd 0 clkgen
 xdpha pha pha_in vdd 0 driver

@@ -18,7 +18,7 @@ ren ens en 10k
 
 * nbias from a comparator, whose output is left open
 vrefsrc vref 0 {vref}
-xbias 0 0 vref en bias_req nbias vddc 0 comparator
+xbias 0 vref en bias_req nbias vddc 0 comparator
 
 * req held to 500 ns, then 15 ns across a rising clock edge, 500 ns low, high again mid half-period
 vreq reqs 0 pwl(0 {vdd} 500n {vdd} 500.3n 0 700n 0 700.3n {vdd} 715n {vdd} 715.3n 0

@@ -15,7 +15,7 @@ ren ens en 10k
 
 * blocks
 xdiv vref fb vneg 0 divider
-xcmp fb vneg vref en req nbias vdd 0 comparator
+xcmp fb vref en req nbias vdd 0 comparator
 
 * clock generator input
 creq req 0 10f

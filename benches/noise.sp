@@ -10,7 +10,7 @@ ven en 0 {vdd}
 vneg vneg 0 dc -1.0 ac 1
 
 xdiv vref fb vneg 0 divider
-xcmp fb vneg vref en req nbias vdd 0 comparator
+xcmp fb vref en req nbias vdd 0 comparator
 creq req 0 10f
 
 .control

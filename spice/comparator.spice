@@ -1,4 +1,4 @@
-.subckt comparator fb vneg vref en req nbias vdd vss
+.subckt comparator fb vref en req nbias vdd vss
 
 * bias current from vref
 * about 1.9 MOhm in four 480 um strips of 0.35 um poly, 0.34 uA from vref at tt
@@ -19,44 +19,44 @@ xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29
 xnbias_off nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail, five units, 1.7 uA at tt
+* tail, ten units, 3.5 uA at tt
 xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail9 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail10 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 36 um2 each for 1.4 mV sigma of pair offset. w/l of 4 keeps gm/id within 10% of a w/l of 16 at
-* 0.85 uA, with half the drain capacitance on first
+* 36 um2 each for 1.4 mV sigma of pair offset, w/l of 16 keeps it in weak inversion
 * the n-well is on vdd and not on the tail, because a well rising with the tail at enable
 * couples about 20 mV into fb
-xinput_fb mirror fb tail vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xinput_ref first vss tail vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* about 150 fF from vneg, so that a step of vneg moves the tail about as far as fb and the current
-* of input_ref changes at once, without waiting for the mirror node. the tail's rise at enable goes
-* into vneg, not into fb. bottom plate on vneg
-xtail_cap tail vneg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xinput_fb mirror fb tail vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xinput_ref first vss tail vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * mirror load, 16 um2 each, long enough that their offset counts at 0.7 of their vt at fb
 xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
-* one unit 4.5 um long gives 57 nA, 3.4% of the tail and about 10 mV of hysteresis at fb
-xhyst_source steer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one unit 2.1 um long gives 0.13 uA, 3.7% of the tail and about 10 mV of hysteresis at fb
+xhyst_source steer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches only
 xsteer_mirror mirror req steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer_first first reqb steer vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * low clamp on first
-* 65 nA through copies of the clamp and of the second-stage transistor, a fifth of the
-* second-stage current, so first rests below the second-stage threshold at every corner
-xclamp_source clamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamp_upper clamp clamp clamp_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_lower clamp_ref clamp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.14 uA through copies of the clamp and of the second-stage transistor, so first rests
+* 0.15 to 0.2 V below the second-stage threshold at every corner
+xclamp_source clamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_upper clamp clamp clamp_ref vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xclamp_lower clamp_ref clamp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * takes its current from the tail, never from vdd
-xclamp tail clamp first vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp tail clamp first vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * high clamp on first
 * small diode into second, holds first about 0.1 V above the second-stage threshold instead of
@@ -64,23 +64,24 @@ xclamp tail clamp first vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xhigh_diode first first second vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
-* one unit, 0.34 uA at tt, sets the rise time of second
-xsecond_load second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 1 fF on first, same size as the clamp copies
-xsecond second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three units, 1 uA at tt, set the rise time of second
+xsecond_load1 second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsecond_load2 second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsecond_load3 second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 3 fF on first, same size as the clamp copies
+xsecond second first vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * minimum size, off while enabled
 xsecond_off second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up hold
-* first is held low and the low clamp is off until hold has discharged, about 0.55 us after en.
+* first is held low and the low clamp is off until hold has discharged, about 0.35 us after en.
 * without the hold the tail current reaches first before the mirror node has charged, and req
 * gives a false request of about 40 ns at enable.
 xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of the bias diode, so the hold time follows the bias current over corners
 xhold_down hold nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 190 fF, 1.6 times the smallest value that gave a clean start in every mismatch sample at
-* ss_cold, where the tail and the mirror node charge slowest
-xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+* about 120 fF, 1.5 times the smallest value that gave a clean start at every corner
+xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * minimum size, off while running
 xfirst_off first hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_off clamp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -18,6 +18,6 @@ xoutcap vneg vss outcap
 
 * regulation loop
 xdivider vref fb vneg vss divider
-xcomparator fb vneg vref en req nbias vdd vss comparator
+xcomparator fb vref en req nbias vdd vss comparator
 
 .ends negpump
