@@ -12,7 +12,7 @@ module negpump #(
 
     // output capacitor, divider and clamp
     parameter real C_OUT = 400e-12,
-    parameter real R_DIVIDER = 2.2e6,
+    parameter real R_DIVIDER = 440e3,
     // not fitted, the clamp only acts while en is low
     parameter real R_CLAMP = 2.0e3,
 
