@@ -50,7 +50,7 @@ The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at
 | vdd | supply | 1.62 V to 1.98 V | every block and the deep n-wells |
 | vss | ground | 0 V | ground and substrate |
 | vneg | output | -1.0 V, 20 uA to 200 uA | regulated negative rail, clamped near vss while en is low |
-| vref | input | 1.2 V | top of the feedback divider (about 1 uA), comparator bias (about 0.35 uA) and the disabled level of the clamp gate |
+| vref | input | 1.2 V | top of the feedback divider (about 5 uA), comparator bias (about 0.35 uA) and the disabled level of the clamp gate |
 | clk | input | 20 MHz, 0 to vdd, 45% to 55% duty | pump clock |
 | en | input | 0 to vdd | high enables the pump and the comparator; must stay low until vdd is at least 1.62 V and vref has settled |
 
@@ -62,7 +62,7 @@ The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at
 | driver | spice/driver.spice | two-stage tapered buffer, six instances |
 | pumpcore | spice/pumpcore.spice, layout/pumpcore.py | final drv stages, flying capacitors, output and ground switches with their well switches, boost capacitors, boost drivers and gate restorers, parks that hold each flying node and ground-switch gate near vss while idle; drawn |
 | clamp | spice/clamp.spice | output clamp in its own p-well, its gate moved by capacitors from the release edges, keeper to vref, and a diode-connected copy that holds vneg within a threshold of vss while the supply is too low for the keeper |
-| divider | spice/divider.spice | 22 equal res_high_po units of about 100 kOhm, the 11 nearest vneg on a p-well tied to vneg, with MiM compensation across both legs |
+| divider | spice/divider.spice | 22 equal res_high_po units with MiM compensation across both legs |
 | comparator | spice/comparator.spice | PMOS input pair at vss in weak inversion, bias from vref (also the clock-activity detector's), hysteresis by a steered current, CMOS output |
 | outcap | spice/outcap.spice | 20 units of 20 pF MiM, met3 plate on vss |
 
