@@ -252,10 +252,10 @@ Supply budget for 50% at tt
    The plan leaves about 2.4 uA to find, about 0.2 pC in each of the 12.8 million windows a second. The earlier size cuts of the switches, boost capacitors and drv pull-down gave 0.3 points on the schematic, and the stretch row is reached only if that much also holds on the extracted core.
 
 Divider units charging fb through the substrate
-   Units five times longer (w = 1.41 um, l = 432 um, about 100 kOhm) on the substrate each carry about 65 fF of poly to vss, and that charge was drawn through fb. Between 0.1 MHz and 1 MHz fb fell up to 14% short of the ratio, so the comparator bench read 30 mV to 36 mV of hysteresis, centres down to -1.015 V and a delay of 1.4 us at ss_cold (comparator bench, schematic). With the lower leg on an isolated p-well tied to vneg the hysteresis was 21.4 mV to 22.1 mV. With the unit above fb moved into that well as well, 11 units on each body, fb stays within about 1% of the ratio at every frequency, the hysteresis is 17.5 mV to 20.4 mV and the worst centre with mismatch is -1.0077 V (comparator bench at the three corners with ten samples each, schematic). The compensation capacitors keep their 4.4 pF, because a fifth of it would keep the old 0.45 us time constant but leave fb about 5% short on fast edges. The divider now settles in about 2.4 us instead of 0.45 us after a large step on vneg.
+   Units five times longer (w = 1.41 um, l = 432 um, about 100 kOhm) on the substrate each carry about 65 fF of poly to vss, and that charge was drawn through fb. Between 0.1 MHz and 1 MHz fb fell up to 14% short of the ratio, so the comparator bench read 30 mV to 36 mV of hysteresis, centres down to -1.015 V and a delay of 1.4 us at ss_cold (comparator bench, schematic). With the lower leg and the unit above fb on an isolated p-well tied to vneg, 11 units on each body, fb stayed within about 1% of the ratio, the hysteresis was 17.5 mV to 20.4 mV and the worst centre with mismatch -1.0077 V (comparator bench at the three corners with ten samples each, schematic). The divider then settles in about 2.4 us instead of 0.45 us after a large step on vneg.
 
 Efficiency stretch, three attempts on the extracted core
-   The divider at 1.00 uA took the pump from 47.99% to 48.99% at tt and 200 uA (pump bench, core extracted, other blocks schematic). The final drv stage at 30 um and 20 um instead of 40 um and 30 um saves 0.7 uA in the phase drivers, because the driver charges the final stage's gates in every window, and gave 48.18% on its own. A 16 um pull-down with a 7 um output-switch boost capacitor gained only 0.02 points more, took the core's charge at ss_cold to 12.25 pC and left fly 6.15 mV above vss at the end of the charge state, over core_fly_rest, so it was not kept. The comparator on half its current (five tail units, one second-stage unit, a narrower input pair and a capacitor from vneg to the tail) met every comparator row and gave 49.58% at tt (budget bench at commit c12d737, run build/w/budget3), but at ss_cold the loop then fired 3.4 windows per crossing instead of 2.4, the ripple at 200 uA rose from 60.7 mV to 69.8 mV, and the fitted model, whose comparator steps did not show the slower fall in the loop, read 15.9 mV of ripple below the transistors against the 10 mV of model_ripple (run build/w/m2). It was not kept. The budget bench with the divider and the final stage at commit 1b24c31 reads, at tt and 200 uA (run build/w/budget2, core extracted, other blocks schematic):
+   The divider at 1.00 uA (the entry above) took the pump from 47.99% to 48.99% at tt and 200 uA, and with the smaller final stage below to 49.06% (pump bench of the CI run of commit d35cd85, core extracted, other blocks schematic). In the same run the transistors' ripple at ff_hot fell from 82 mV to 76 mV while the fitted model's rose to 88.6 mV, so model_ripple read 12.2 mV against its 10 mV, and the divider went back to 20 kOhm units until the model follows it. The final drv stage at 30 um and 20 um instead of 40 um and 30 um saves 0.7 uA in the phase drivers, because the driver charges the final stage's gates in every window, and is kept. A 16 um pull-down with a 7 um output-switch boost capacitor gained only 0.02 points more, took the core's charge at ss_cold to 12.25 pC and left fly 6.15 mV above vss at the end of the charge state, over core_fly_rest, so it was not kept. The comparator on half its current (five tail units, one second-stage unit, a narrower input pair and a capacitor from vneg to the tail) met every comparator row and gave 49.58% at tt with the divider (budget bench at commit c12d737, run build/w/budget3), but at ss_cold the loop then fired 3.4 windows per crossing instead of 2.4, the ripple at 200 uA rose from 60.7 mV to 69.8 mV, and the model read 15.9 mV of ripple below the transistors (run build/w/m2). It was not kept either. The budget bench with the kept final stage at commit ea3ca35 reads, at tt and 200 uA (run build/w/budget1, core extracted, other blocks schematic):
 
    .. list-table::
       :header-rows: 1
@@ -263,29 +263,37 @@ Efficiency stretch, three attempts on the extracted core
       * - block
         - before (uA)
         - after (uA)
+        - with the divider and comparator attempts (uA)
       * - vref current: the divider, carried by the pump into vneg, and the comparator's bias
         - 5.34
+        - 5.35
         - 1.34
       * - pump core, packets and overhead
         - 219.04
-        - 214.91
+        - 218.81
+        - 214.55
       * - phase drivers
         - 5.87
-        - 5.12
+        - 5.21
+        - 5.11
       * - comparator and bias
         - 4.94
-        - 4.94
+        - 4.93
+        - 2.75
       * - clock generator
         - 2.75
-        - 2.74
+        - 2.75
+        - 2.69
       * - all vdd current
         - 232.60
-        - 227.70
+        - 231.70
+        - 225.09
       * - efficiency at tt, 200 uA
         - 47.99%
-        - 49.06%
+        - 48.18%
+        - 49.58%
 
-   The stretch row needs 223.2 uA at this output, 4.5 uA less. The comparator's half current would give 2.2 uA of it once the model follows the loop at ss_cold. The four gate-phase drivers are sized for the 0.35 pF of a final stage but drive boost-driver inputs of about 30 fF, the clock generator's delay cells draw a crowbar current on each slow edge, and the boost drivers charge their capacitors through the full supply. Those are the places left, and each moves the guards of the clock generator, which are 1.28 ns against 1 ns at ff_hot.
+   The stretch row needs about 223.2 uA, 8.5 uA less than the kept circuit. The divider and comparator attempts give 6.6 uA of it once the model follows the loop with them at ss_cold and ff_hot (its comparator is fitted from steps that do not show the longer fall after a packet in the loop). The rest has to come from the four gate-phase drivers, which are sized for the 0.35 pF of a final stage but drive boost-driver inputs of about 30 fF, from the clock generator's delay cells, which draw a crowbar current on each slow edge, and from the boost drivers. Each of those moves the guards of the clock generator, which are 1.28 ns against 1 ns at ff_hot.
 
 Layout
 ------
