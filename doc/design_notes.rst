@@ -255,7 +255,7 @@ Divider units charging fb through the substrate
    Units five times longer (w = 1.41 um, l = 432 um, about 100 kOhm) on the substrate each carry about 65 fF of poly to vss, and that charge was drawn through fb. Between 0.1 MHz and 1 MHz fb fell up to 14% short of the ratio, so the comparator bench read 30 mV to 36 mV of hysteresis, centres down to -1.015 V and a delay of 1.4 us at ss_cold (comparator bench, schematic). With the lower leg and the unit above fb on an isolated p-well tied to vneg, 11 units on each body, fb stayed within about 1% of the ratio, the hysteresis was 17.5 mV to 20.4 mV and the worst centre with mismatch -1.0077 V (comparator bench at the three corners with ten samples each, schematic). The divider then settles in about 2.4 us instead of 0.45 us after a large step on vneg.
 
 Efficiency stretch, three attempts on the extracted core
-   The divider at 1.00 uA (the entry above) took the pump from 47.99% to 48.99% at tt and 200 uA, and with the smaller final stage below to 49.06% (pump bench of the CI run of commit d35cd85, core extracted, other blocks schematic). In the same run the transistors' ripple at ff_hot fell from 82 mV to 76 mV while the fitted model's rose to 88.6 mV, so model_ripple read 12.2 mV against its 10 mV, and the divider went back to 20 kOhm units until the model follows it. The final drv stage at 30 um and 20 um instead of 40 um and 30 um saves 0.7 uA in the phase drivers, because the driver charges the final stage's gates in every window, and is kept. A 16 um pull-down with a 7 um output-switch boost capacitor gained only 0.02 points more, took the core's charge at ss_cold to 12.25 pC and left fly 6.15 mV above vss at the end of the charge state, over core_fly_rest, so it was not kept. The comparator on half its current (five tail units, one second-stage unit, a narrower input pair and a capacitor from vneg to the tail) met every comparator row and gave 49.58% at tt with the divider (budget bench at commit c12d737, run build/w/budget3), but at ss_cold the loop then fired 3.4 windows per crossing instead of 2.4, the ripple at 200 uA rose from 60.7 mV to 69.8 mV, and the model read 15.9 mV of ripple below the transistors (run build/w/m2). It was not kept either. The budget bench with the kept final stage at commit ea3ca35 reads, at tt and 200 uA (run build/w/budget1, core extracted, other blocks schematic):
+   The divider at 1.00 uA (the entry above) took the pump from 47.99% to 48.99% at tt and 200 uA, and with the smaller final stage below to 49.06% (pump bench of the CI run of commit d35cd85, core extracted, other blocks schematic). In the same run the transistors' ripple at ff_hot fell from 82 mV to 76 mV while the fitted model's rose to 88.6 mV, so model_ripple read 12.2 mV against its 10 mV, and the divider went back to 20 kOhm units until the model follows it. The final drv stage at 30 um and 20 um instead of 40 um and 30 um saves 0.7 uA in the phase drivers, because the driver charges the final stage's gates in every window, and is kept. A 16 um pull-down with a 7 um output-switch boost capacitor gained only 0.02 points more, took the core's charge at ss_cold to 12.25 pC and left fly 6.15 mV above vss at the end of the charge state, over core_fly_rest, so it was not kept. The comparator on half its current (five tail units, one second-stage unit, a narrower input pair and a capacitor from vneg to the tail) met every comparator row and gave 49.58% at tt with the divider (budget bench at commit c12d737, run build/w/budget3), but at ss_cold the loop then fired 3.4 windows per crossing instead of 2.4, the ripple at 200 uA rose from 60.7 mV to 69.8 mV, and the model read 15.9 mV of ripple below the transistors (run build/w/m2). It was not kept either. A second second-stage unit brought the ss_cold loop back to 2.38 windows per crossing and the model's ripple to within 6.0 mV, at 2.90 uA, but the mean output at 200 uA moved 3.9 mV towards vss, which took back most of the gain: 48.26% at tt (pump bench on a branch of commit fb6f669, core extracted, other blocks schematic), with the worst centre with mismatch 1.5 mV inside its row. It is not in this tree either. The budget bench with the kept final stage at commit ea3ca35 reads, at tt and 200 uA (run build/w/budget1, core extracted, other blocks schematic):
 
    .. list-table::
       :header-rows: 1
