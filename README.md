@@ -14,34 +14,39 @@ What stays of the cross-coupled pump is its pair of antiphase branches: side a t
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/negpump.toml` at commit ae325c0 on a clean clone, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), and at no supply or temperature between them. doc/datasheet.rst gives every row with its minimum, typical and maximum over corners, crossings and mismatch. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked core extracted, other blocks schematic. The model rows hold the real-number model, fitted at each corner from the block benches of the same run, to the pump bench on transistors. Worst is the worst value over the corners and loads that the row covers.
+The figures below come from the CI run of `signoff run signoff/negpump.toml` at commit aec4bea on a clean clone, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), and at no supply or temperature between them. Every bench simulated the pump core as extracted from its layout in that run and every other block from its schematic with estimated wire loads, so each figure is marked core extracted, other blocks schematic. The model rows hold the real-number model, fitted at each corner from the block benches of the same run, to the pump bench on transistors. Worst is the worst value over the corners and loads that the row covers. The start-up rows come from a power-up: vdd and vref ramp from zero over 10 us with en low, the clock comes from a gate on the ramping supply, the load rises with vdd to 200 uA at 1.62 V, and en rises 0.32 us after the ramp.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| mean output, 20 and 200 uA | -1.10 V to -0.90 V | -1.012 V (range -1.012 V to -1.003 V) | ff_hot, 20 uA | pump |
-| mean output, 10 mismatch samples per corner and load | -1.10 V to -0.90 V | -1.015 V (range -1.015 V to -0.994 V) | ff_hot, 20 uA | pump |
-| reverse charge per cycle, 200 uA | at most 5% | 0.0026% | ff_hot | pump |
-| efficiency, 200 uA | at least 38% | 42.9% (53.2% at ss_cold, 48.1% at tt) | ff_hot | pump |
-| ripple, 20 and 200 uA | at most 150 mV | 82 mV | ff_hot, 200 uA | pump |
-| start-up to 90%, 200 uA | at most 5 us | 1.15 us (0.87 us at tt) | ss_cold | startup |
+| mean output, 20 and 200 uA | -1.10 V to -0.90 V | -1.011 V (range -1.011 V to -1.004 V) | ff_hot, 20 uA | pump |
+| mean output, 10 mismatch samples per corner and load | -1.10 V to -0.90 V | -1.021 V (range -1.021 V to -0.999 V) | 20 uA | pump |
+| reverse charge per cycle, 200 uA | at most 5% | 0.0033% | ff_hot | pump |
+| efficiency, 200 uA | at least 38% | 42.9% (53.2% at ss_cold, 48.2% at tt) | ff_hot | pump |
+| ripple, 20 and 200 uA | at most 150 mV | 81 mV | ff_hot, 200 uA | pump |
+| start-up to 90% after a power-up, 200 uA | at most 5 us | 1.27 us (0.95 us at tt) | ss_cold | startup |
 | idle supply current | at most 30 uA | 5.4 uA | tt, 20 uA | pump |
-| efficiency, stretch | at least 50% | 48.1%, missed | tt | pump |
+| efficiency, stretch | at least 50% | 48.2%, missed | tt | pump |
 | ripple, stretch | at most 80 mV | 72 mV | tt | pump |
-| model against transistors, mean output at 200 uA | at most 40 mV | 4.1 mV (1.6 mV to 4.1 mV), model against transistors | ss_cold | model |
-| model ripple against transistors, 200 uA | at most 10 mV | 4.6 mV (3.0 mV to 4.6 mV), model against transistors | ss_cold | model |
-| mean output at 250 uA, load margin | -1.10 V to -0.90 V | -1.005 V (range -1.005 V to -1.001 V) | ff_hot | pump |
-| highest output from enable to regulation, 200 uA | at most 0.1 V | +20 mV (+9.5 mV at tt) | ff_hot | startup |
-| largest gate or channel voltage in regulation | at most 1.98 V | 2.044 V, out of reach (1.78 V at ss_cold) | ff_hot, 200 uA | pump |
-| largest gate or channel voltage from enable to regulation | at most 1.98 V | 2.085 V, missed (1.88 V at tt) | ff_hot | startup |
-| largest gate or channel voltage while enable falls | at most 1.98 V | 2.046 V, out of reach | ff_hot | disable |
-| largest body-junction forward bias in regulation | at most 0.35 V | 0.244 V | ss_cold, 200 uA | pump |
-| largest body-junction forward bias from enable to regulation | at most 0.35 V | 0.447 V, missed (0.407 V at ff_hot) | ss_cold | startup |
-| largest body-junction forward bias while enable falls | at most 0.35 V | 0.242 V | ss_cold, 200 uA | disable |
+| model against transistors, mean output at 200 uA | at most 40 mV | 5.7 mV (0.1 mV to 5.7 mV), model against transistors | ss_cold | model |
+| model ripple against transistors, 200 uA | at most 10 mV | 9.3 mV (4.4 mV to 9.3 mV), model against transistors | ff_hot | model |
+| mean output at 250 uA, load margin | -1.10 V to -0.90 V | -1.005 V (range -1.005 V to -1.003 V) | ff_hot | pump |
+| start-up to 90% after a power-up, budget | at most 1.5 us | 1.27 us | ss_cold | startup |
+| highest output from enable to regulation, 200 uA | at most 0.1 V | +7.7 mV (+6.4 mV at tt) | ff_hot | startup |
+| highest output with the clock held low after enable, stopped for 2 us in regulation and restarted | at most 0.1 V | +7.9 mV | ff_hot | clock |
+| mean output 1 us after the clock restarts | -1.10 V to -0.90 V | -1.014 V (range -1.014 V to -1.012 V) | ff_hot | clock |
+| largest gate or channel voltage in regulation | at most 1.98 V | 2.044 V, out of reach (1.79 V at ss_cold) | ff_hot, 20 uA | pump |
+| largest gate or channel voltage through the power-up and start-up | at most 1.98 V | 2.061 V, missed (1.87 V at tt) | ff_hot | startup |
+| largest gate or channel voltage through the clock bench | at most 1.98 V | 2.062 V, missed (1.87 V at tt) | ff_hot | clock |
+| largest gate or channel voltage while enable falls | at most 1.98 V | 2.042 V, out of reach | ff_hot | disable |
+| largest body-junction forward bias in regulation | at most 0.35 V | 0.247 V | tt, 200 uA | pump |
+| largest body-junction forward bias through the power-up and start-up | at most 0.35 V | 0.453 V, missed (0.395 V at tt) | ss_cold | startup |
+| largest body-junction forward bias through the clock bench | at most 0.35 V | 0.439 V, missed (0.423 V at tt) | ss_cold | clock |
+| largest body-junction forward bias while enable falls | at most 0.35 V | 0.243 V | tt, 200 uA | disable |
 | output-switch p-well to deep n-well | at most 5.0 V | 3.93 V | ff_hot | pump |
 | output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V | ff_hot, 200 uA | disable |
-| reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0043% | ff_hot | core |
+| reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0041% | ff_hot | core |
 
-The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up rows that miss are open in signoff/pending with their attempts: the forward bias left at start-up comes from the wells of the core at the first windows, and the one change found that meets it costs 0.2 points of efficiency at tt. The block benches add rows for the clock generator (dead time 2.69 ns to 4.48 ns, guards at least 1.28 ns, on-time at least 13.8 ns), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V, of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request (every window within 91% to 109% of the mean), all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults (a reversed boost polarity and swapped gate phases in the core, an open drain strap in the layout, and a divider unit drawn too narrow, which moves the fitted threshold of the model) were caught by the fault checks of the same run, whose whole CI took 13 minutes on 8 cores. Every row also ran once at eight crossing corners outside CI (`make crossings` at commit c3048c8), and doc/crossings.rst holds that table with its misses. The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up and clock rows that miss are open in signoff/pending with their attempts: after enable, the forward bias comes from the wells of the core at the first windows while vneg is near vss, and before enable, at ss_cold, from the clamp p-well while the load lifts vneg during the ramp. The block benches add rows for the clock generator (dead time 2.69 ns to 4.49 ns, guards at least 1.28 ns, on-time at least 13.8 ns, a stopped clock parks the pump 0.45 us to 0.89 us after its last edge), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V, of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request, all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults were caught by the fault checks of the same run, whose whole CI took 31 minutes on 8 cores while other simulations shared the machine. The crossing table doc/crossings.rst is from commit c3048c8 and was not repeated for this tree (signoff/pending). The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
@@ -76,7 +81,7 @@ The pump core is drawn by layout/pumpcore.py, a klayout.db script run by `make l
 
 | area | um2 | source |
 |---|---|---|
-| pump core, drawn | 28,548 | pumpcore.area_um2, extracted layout |
+| pump core, drawn | 28,548 | pumpcore.area_um2, extracted layout, CI run of commit aec4bea |
 | output capacitor, 20 MiM plates of 100 um in a 5 by 4 array with 2 um gaps | about 207,000 | estimate |
 | clock generator, drivers, clamp, divider and comparator | about 25,000 | estimate: device and resistor area from the netlists, three times for spacing and wiring, MiM area plus 20% |
 | whole IP | about 261,000 | estimate |
