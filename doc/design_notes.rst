@@ -86,7 +86,7 @@ Clamp released without a window
    The release node was set by the first request, so with the clock held low after enable the clamp let go although no window could open. In the clock bench (enable with the clock held low for 2 us, then the clock stopped high for 2 us in regulation and restarted) the load lifted vneg to +0.797 V at tt, the clamp's pull-down drain was forward-biased by 0.538 V and a device saw 2.125 V (circuit of commit 86e0ea8, core extracted, other blocks schematic). The release node is now set by the first transfer window, and a clock-activity detector in the clock generator drops its internal enable about 0.45 us to 0.9 us after the last clock edge, which parks the pump and re-engages the clamp as en falling does. The highest output in the clock bench is now 6.6 mV at tt, 6.4 mV at ss_cold and 7.9 mV at ff_hot (run build/w/m1 at commit b60f1ab).
 
 Output during the supply ramp
-   The clamp's gate is held at vref through a pmos cascode, so it can hold vneg only once vref is a threshold above the cascode's and the clamp's thresholds. Under the power-up bench's load, which rises with vdd to 200 uA at 1.62 V, vneg rises during the ramp to +0.330 V at tt, +0.558 V at ss_cold and +0.298 V at ff_hot, and the clamp p-well, tied to vneg through poly, forward-biases the clamp's source junction by 0.327 V at tt and 0.455 V at ss_cold (run build/w/m1 at commit b60f1ab). With the supply ramped over 100 us the load lifted vneg to +2.34 V at tt and put 2.34 V across a device (``make ramps`` at commit 21d9fad). A diode-connected copy of the clamp in the clamp's p-well, 40 um at 0.5 um, now holds vneg within about a threshold of vss whatever the supply, and the 100 us ramp peaks at +0.67 V with at most 1.87 V across a device (``make ramps`` at commit aec4bea). Below the clamp's threshold no device of the kit's list conducts, so the rest is stated in the datasheet as the behaviour below the supported supply.
+   The clamp's gate is held at vref through a pmos cascode, so it can hold vneg only once vref is a threshold above the cascode's and the clamp's thresholds. Under the power-up bench's load, which rises with vdd to 200 uA at 1.62 V, vneg rises during the ramp to +0.330 V at tt, +0.558 V at ss_cold and +0.298 V at ff_hot, and the clamp p-well, tied to vneg through poly, forward-biases the clamp's source junction by 0.327 V at tt and 0.455 V at ss_cold (run build/w/m1 at commit b60f1ab). With the supply ramped over 100 us the load lifted vneg to +2.34 V at tt and put 2.34 V across a device (``make ramps`` at commit fb6f669). A diode-connected copy of the clamp in the clamp's p-well, 40 um at 0.5 um, now holds vneg within about a threshold of vss whatever the supply, and the 100 us ramp peaks at +0.67 V with at most 1.87 V across a device (``make ramps`` at commit aec4bea). Below the clamp's threshold no device of the kit's list conducts, so the rest is stated in the datasheet as the behaviour below the supported supply.
 
 Clock generator
 ---------------
