@@ -40,15 +40,15 @@ xmga fly_a ng_a vss nw_a sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=2
 xmwfa nw_a vss fly_a nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmwva nw_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* fly parked within a threshold of vss while idle; 12 um holds it under 1.1 v against the 40 ua
-* of a 1 us ramp to 1.98 v at ss_cold, and with its wiring adds about 9 ff to fly
+* fly parked within a threshold of vss while idle; 12 um holds it under 1.1 V against the 40 uA
+* of a 1 us ramp to 1.98 V at ss_cold, and with its wiring adds about 9 fF to fly
 xmpfa fly_a vss vss nw_a sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * gate parked within a threshold of vss while bg ramps; 0.5 um long so that it leaks little into a boosted gate
 xmpga ng_a vss vss nw_a sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate restored to vss while fly sits below vss; 8 um clears the first window after a cold start,
-* whose boost capacitor starts empty and lifts the gate about 0.6 vdd above vss
+* gate restored to vss while fly sits below vss; 8 um returns it in the first window after enable, where the
+* gate park has left it up to a threshold above vss
 xmgra ng_a fly_a vss nw_a sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
@@ -98,15 +98,15 @@ xmgb fly_b ng_b vss nw_b sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=2
 xmwfb nw_b vss fly_b nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmwvb nw_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* fly parked within a threshold of vss while idle; 12 um holds it under 1.1 v against the 40 ua
-* of a 1 us ramp to 1.98 v at ss_cold, and with its wiring adds about 9 ff to fly
+* fly parked within a threshold of vss while idle; 12 um holds it under 1.1 V against the 40 uA
+* of a 1 us ramp to 1.98 V at ss_cold, and with its wiring adds about 9 fF to fly
 xmpfb fly_b vss vss nw_b sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * gate parked within a threshold of vss while bg ramps; 0.5 um long so that it leaks little into a boosted gate
 xmpgb ng_b vss vss nw_b sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate restored to vss while fly sits below vss; 8 um clears the first window after a cold start,
-* whose boost capacitor starts empty and lifts the gate about 0.6 vdd above vss
+* gate restored to vss while fly sits below vss; 8 um returns it in the first window after enable, where the
+* gate park has left it up to a threshold above vss
 xmgrb ng_b fly_b vss nw_b sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * boost capacitor, about 0.55 vdd below vss on the gate
