@@ -244,4 +244,4 @@ Every bench simulates the netlist as Magic writes it, with the two capacitors. `
      - 12.01
      - 12.64
 
-Without the overlap the charge per window falls by 3.6% to 4.7% and the flying capacitance by 0.76 pF to 0.96 pF, and the core still moves 13.24 pC at ss_cold against the 12 pC of its charge row.
+Without the overlap the charge per window falls by 3.6% to 4.7% and the flying capacitance by 0.76 pF to 0.96 pF, and the core still moves 13.24 pC at ss_cold with one window on each side every 150 ns, against the 12 pC of its charge row.

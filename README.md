@@ -46,7 +46,7 @@ The figures below come from the CI run of `signoff run signoff/negpump.toml` at 
 | output 2.5 us after enable falls, and its peak | -0.1 V to 0.1 V, peak at most 0.1 V | +0.008 V, peak +0.008 V | ff_hot, 200 uA | disable |
 | reverse charge of the core alone, output at -1.0 V | at most 5% | 0.0041% | ff_hot | core |
 
-The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up and clock rows that miss are open in signoff/pending with their attempts: after enable, the forward bias comes from the wells of the core at the first windows while vneg is near vss, and before enable, at ss_cold, from the clamp p-well while the load lifts vneg during the ramp. The block benches add rows for the clock generator (dead time 2.69 ns to 4.49 ns, guards at least 1.28 ns, on-time at least 13.8 ns, a stopped clock parks the pump 0.45 us to 0.89 us after its last edge), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V, of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request, all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults were caught by the fault checks of the same run, whose whole CI took 31 minutes on 8 cores while other simulations shared the machine. The crossing table doc/crossings.rst is from commit c3048c8 and was not repeated for this tree (signoff/pending). The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
+The limit of 0.35 V on forward bias is where the kit's diode models pass 1 uA at 125 C through the largest body junction of the core. The rows below the stretch rows are the project's own, set from the budgets of the plan. The two stress rows marked out of reach carry three recorded attempts each (doc/attempts) and stay printed as unmet. The start-up and clock rows that miss are open in signoff/pending with their attempts: after enable, the forward bias comes from the wells of the core at the first windows while vneg is near vss, and before enable, at ss_cold, from the clamp p-well while the load lifts vneg during the ramp. The block benches add rows for the clock generator (dead time 2.69 ns to 4.49 ns, guards at least 1.28 ns, on-time at least 13.8 ns, a stopped clock parks the pump 0.45 us to 0.89 us after its last edge), the comparator (10 mV overdrive delay at most 14.0 ns, supply at most 6.5 uA, hysteresis 16.5 mV to 19.5 mV at vneg, threshold centre -1.004 V to -0.994 V over 10 mismatch samples at each corner), the core (at least 13.7 pC per window at -1.0 V with one window on each side every 150 ns, and less than 12 pC at ss_cold with windows back to back at 20 MHz; of which about 0.5 pC come from an overlap capacitance that the extraction counts twice, see doc/layout.rst) and the clock generator driving the core after pauses in the request, all met in the same run. The drawn core is also judged alone in signoff/pumpcore.toml, which passed DRC in the kit's KLayout deck and Magic's full rules, LVS and its reverse-charge row in that CI run. Four planted faults were caught by the fault checks of the same run, whose whole CI took 31 minutes on 8 cores while other simulations shared the machine. The crossing table doc/crossings.rst is from commit c3048c8 and was not repeated for this tree (signoff/pending). The full table with every corner is written by each run to build/signoff/negpump/spec/table.md.
 
 ## Ports
 
